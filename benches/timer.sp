@@ -1,0 +1,112 @@
+* ==============================================================================
+* timer.sp: both reference ramps through the timer and comparator
+* ==============================================================================
+.include benches/parts.spice
+.include circuit/wires.spice
+.include circuit/refpair.spice
+.include circuit/timer.spice
+.include circuit/comparator.spice
+
+* ---- supply, reference current and levels ------------------------------------
+Vdd    vsrc    0       {vdd}
+Xsup   vsrc    vdd     0       bench_supply
+Xiref  iref    0       bench_iref
+Xlev   vl      vh_lev  0       bench_levels
+
+* VH steps up by 0.15 V at the end, to show that the VREF switch passes 1.35 V.
+Vvhx   vh      vh_lev  pwl(0 0 62u 0 63u 0.15)
+
+* ---- dump: stands in for the bias mirror's input diode -----------------------
+XMdump dump    dump    0       0       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- blocks under test -------------------------------------------------------
+Xwire  0 0 0 0 iref tmim tmos ramp vref 0 wires
+Xref   tmim    tmos    0       refpair
+Xtim   iref tmim tmos ramp vl vh vref dump stm sts rst sels refh vdd 0 timer
+Xcmp   ramp    vref    cmp     cmpen   vdd     0       comparator
+
+* ---- sequence ----------------------------------------------------------------
+* MIM ramp from 3 us, held from its stop to 32 us; MOS ramp from 35 us, held
+* to 62 us. Hold windows 21 to 31 us and 51 to 61 us give the leakage.
+Vrst   rst_in  0       pwl(0 {vdd} 3u {vdd} 3.0002u 0 32u 0 32.0002u {vdd} 35u {vdd} 35.0002u 0)
+Vsels  sels_in 0       pwl(0 0 33u 0 33.0002u {vdd})
+Ven    en_in   0       pwl(0 0 2u 0 2.0002u {vdd})
+Vstmn  stm_n   0       pwl(0 {vdd} 3.05u {vdd} 3.0502u 0 31u 0 31.0002u {vdd})
+Vstsn  sts_n   0       pwl(0 {vdd} 35.05u {vdd} 35.0502u 0 61u 0 61.0002u {vdd})
+Vclr   clr     0       pwl(0 0 2.5u 0 2.5002u {vdd} 32u {vdd} 32.0002u 0 34u 0 34.0002u {vdd})
+
+* The first synchronised CMP rise sets REFH and the second stops the ramp,
+* 1.4 us late through the RC, so that each cap passes 1.35 V.
+Xsync  cmp     0       0       vdd     vdd     cmps    sky130_fd_sc_hd__buf_2
+Xrefh  cmps    vdd     clr     0       0       vdd     vdd     refh_q  sky130_fd_sc_hd__dfrtp_1
+Xstop  cmps    refh_q  clr     0       0       vdd     vdd     stop    sky130_fd_sc_hd__dfrtp_1
+Rstop  stop    stopd   2meg
+Cstop  stopd   0       1p
+Xgm    stm_n   stopd   0       0       vdd     vdd     stm_in  sky130_fd_sc_hd__nor2_1
+Xgs    sts_n   stopd   0       0       vdd     vdd     sts_in  sky130_fd_sc_hd__nor2_1
+
+* controls through the logic's output buffers
+Xbstm  stm_in  0       0       vdd     vdd     stm     sky130_fd_sc_hd__buf_2
+Xbsts  sts_in  0       0       vdd     vdd     sts     sky130_fd_sc_hd__buf_2
+Xbrst  rst_in  0       0       vdd     vdd     rst     sky130_fd_sc_hd__buf_2
+Xbsel  sels_in 0       0       vdd     vdd     sels    sky130_fd_sc_hd__buf_2
+Xbrefh refh_q  0       0       vdd     vdd     refh    sky130_fd_sc_hd__buf_2
+Xben   en_in   0       0       vdd     vdd     cmpen   sky130_fd_sc_hd__buf_2
+
+* Gear integration: with the trapezoidal rule a latch in the bench flipped
+* without a clock edge when the comparator switched.
+.option method=gear
+
+.control
+set num_threads=1
+save v(tmim) v(tmos) v(ramp) v(vref) v(iref) v(cmp) v(vdd)
+tran 2n 64u 0 10n
+
+* DR-2 headroom and DR-8
+meas tran tmim_max_v max v(tmim) from=3u  to=32u
+meas tran tmos_max_v max v(tmos) from=35u to=62u
+meas tran ramp_max_v max v(ramp)
+meas tran vref_max_v max v(vref)
+meas tran iref_max_v max v(iref)
+
+* ramp times, 0.9 V to 1.3 V
+meas tran mim_vl when v(ramp)=0.9 rise=1
+meas tran mim_vh when v(ramp)=1.3 rise=1
+meas tran mos_vl when v(ramp)=0.9 rise=2
+meas tran mos_vh when v(ramp)=1.3 rise=2
+
+* held caps
+meas tran mim_hold1 find v(tmim) at=21u
+meas tran mim_hold2 find v(tmim) at=31u
+meas tran mos_hold1 find v(tmos) at=51u
+meas tran mos_hold2 find v(tmos) at=61u
+
+* comparator crossings on the ramp
+* The ramp's own crossings of 0.9 V and 1.3 V start each delay: the kickback
+* when the comparator switches makes RAMP and VREF touch again right after.
+meas tran vdd_run avg v(vdd) from=2u to=3u
+let half = vdd_run / 2
+meas tran out_mim_vl when v(cmp)=$&half rise=1
+meas tran out_mim_vh when v(cmp)=$&half rise=2
+meas tran out_mos_vl when v(cmp)=$&half rise=3
+meas tran out_mos_vh when v(cmp)=$&half rise=4
+
+let t_mim_us = (mim_vh - mim_vl) * 1e6
+let t_mos_us = (mos_vh - mos_vl) * 1e6
+let cref_mim_pf = 1e-6 * (mim_vh - mim_vl) / 0.4 * 1e12
+let cref_mos_pf = 1e-6 * (mos_vh - mos_vl) / 0.4 * 1e12
+let n_mim = (mim_vh - mim_vl) * 100e6
+let n_mos = (mos_vh - mos_vl) * 100e6
+let leak_tmim_na = abs(mim_hold2 - mim_hold1) / 10e-6 * cref_mim_pf * 1e-12 * 1e9
+let leak_tmos_na = abs(mos_hold2 - mos_hold1) / 10e-6 * cref_mos_pf * 1e-12 * 1e9
+let cmp_delay_mim_vl_ns = (out_mim_vl - mim_vl) * 1e9
+let cmp_delay_mim_vh_ns = (out_mim_vh - mim_vh) * 1e9
+let cmp_delay_mos_vl_ns = (out_mos_vl - mos_vl) * 1e9
+let cmp_delay_mos_vh_ns = (out_mos_vh - mos_vh) * 1e9
+
+print tmim_max_v tmos_max_v ramp_max_v vref_max_v iref_max_v
+print t_mim_us t_mos_us cref_mim_pf cref_mos_pf n_mim n_mos
+print leak_tmim_na leak_tmos_na
+print cmp_delay_mim_vl_ns cmp_delay_mim_vh_ns cmp_delay_mos_vl_ns cmp_delay_mos_vh_ns
+.endc
+.end

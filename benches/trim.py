@@ -1,0 +1,238 @@
+# ==============================================================================
+# trim.py: closed-loop trim bench of the whole Toplark circuit
+# ==============================================================================
+"""Run by signoff as the command of bench `trim`, once for each corner and
+mismatch sample, in $SIGNOFF_DIR. Three ngspice processes: the calibration
+transient with the logic in d_cosim, AC and .noise at the code that it picked,
+and AC at every code for the best-centring code and the step. Each loads the
+corner's models from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rfmeas  # noqa: E402
+from rfmeas import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CENTRE = 4.0e9
+CODES = range(32)
+LOOP_END = 40e-6
+SOURCE_OHMS = 50.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CONTROLS = ["AMP_EN", "STM", "STS", "RST", "SELS", "REFH", "CMPEN"]
+BITS = [f"B{bit}" for bit in range(5)]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- decks ---------------------------------------------------------------------------
+
+def common(env):
+    """Models, blocks, the top level and the bench parts. The toplark instance
+    comes first so that every deck of one sample draws the same mismatch."""
+    return f"""* trim bench, {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT}/circuit/toplark.spice
+.include {CELLS}
+.include {ROOT}/benches/parts.spice
+.include {ROOT}/benches/mixer_load.spice
+Xtop   RFIN OUT IREF VL VH CMP {' '.join(BITS)} {' '.join(CONTROLS)} VDD 0 toplark
+Vdd    vsrc   0  {env['vdd']}
+Xsup   vsrc   VDD 0 bench_supply
+Vdig   VDDD   0  {env['vdd']}
+Vmix   VDDMIX 0  {env['vdd']}
+Vemf   emf    0  dc 0 ac 1
+Xsrc   emf    RFIN 0 bench_rfsource
+Xiref  IREF   0  bench_iref
+Xlev   VL VH  0  bench_levels
+Xmix   OUT    MIXG VDDMIX 0 mixer_load
+"""
+
+
+def static_controls(env, code):
+    """Amplify mode held by DC levels into the same buffers the logic drives."""
+    levels = {name: (code >> bit) & 1 for bit, name in enumerate(BITS)}
+    levels |= {"AMP_EN": 1, "RST": 1, "STM": 0, "STS": 0, "SELS": 0, "REFH": 0, "CMPEN": 0}
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name.lower()}in {name.lower()}_in 0 {level * env['vdd']}")
+        lines.append(f"Xbuf{name.lower()} {name.lower()}_in VSSD VSSD VDDD VDDD {name} sky130_fd_sc_hd__buf_2")
+    lines.append("Vssd VSSD 0 0")
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(env):
+    nodes = " ".join([*BITS, *CONTROLS])
+    return common(env) + f"""Vssd   VSSD   0  0
+Vclk   CLK    0  pulse(0 {env['vdd']} 5n 200p 200p 9.8n 20n)
+Vrstn  RSTN   0  pwl(0 0 200n 0 200.2n {env['vdd']})
+Vcal   CAL    0  {env['vdd']}
+Xlogic CLK RSTN CAL CMP {' '.join(f'B{bit}' for bit in range(5))} AMP_EN STM STS RST SELS REFH CMPEN DONE ERR VDDD VSSD calib_logic
+.include {ROOT}/benches/calib_logic.spice
+.control
+set num_threads=1
+save v(done) v(err) v(iref) i(vdd) {' '.join(f'v({node})' for node in BITS)}
+tran 2n {LOOP_END:g} 0 2n
+meas tran t_done when v(done)={env['vdd'] / 2} rise=1
+meas tran iref_max max v(iref) from=0 to=t_done
+meas tran idd_amp avg i(vdd) from={LOOP_END - 2e-6:g} to={LOOP_END:g}
+meas tran done_end find v(done) at={LOOP_END - 0.1e-6:g}
+meas tran err_end find v(err) at={LOOP_END - 0.1e-6:g}
+{chr(10).join(f'meas tran b{bit}_end find v(b{bit}) at={LOOP_END - 0.1e-6:g}' for bit in range(5))}
+.endc
+.end
+"""
+
+
+def ac_deck(env, code, out):
+    return common(env) + static_controls(env, code) + f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+print @m.xtop.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+ac lin 1401 1g 8g
+wrdata {out}/ac.txt v(mixg) v(rfin) v(emf)
+noise v(mixg) vemf lin 5 3.9g 4.1g
+setplot noise1
+wrdata {out}/noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def sweep_deck(env, out):
+    """One AC run a code; the bit sources are altered between runs."""
+    runs = []
+    for code in CODES:
+        for bit, name in enumerate(BITS):
+            runs.append(f"alter v{name.lower()}in dc = {((code >> bit) & 1) * env['vdd']}")
+        runs.append("ac lin 351 2.5g 6g")
+        runs.append(f"wrdata {out}/code{code:02d}.txt v(mixg)")
+    return common(env) + static_controls(env, 0) + """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+""" + "\n".join(runs) + "\n.endc\n.end\n"
+
+
+# ---- running --------------------------------------------------------------------------
+
+def ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    # a failed measure is judged by measured(), where its name is read
+    errors = [line for line in re.findall(r"(?im)^(?:error|.*\bfatal\b|.*simulation\(s\) aborted|.*timestep too small).*$", text)
+              if not line.lower().startswith("error: measure")]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(errors[:3])}")
+    return text
+
+
+def measured(text, name):
+    """A meas result; ngspice keeps an old value after a failed meas, so a
+    failure line for the name voids it."""
+    if re.search(rf"(?im)^\s*meas\w*\s+\w+\s+{name}\s.*failed!", text):
+        raise MeasureError(f"measure {name} failed")
+    found = re.findall(rf"(?im)^\s*{name}\s*=\s*({NUMBER})", text)
+    if not found:
+        raise MeasureError(f"measure {name} not in the log")
+    return float(found[-1])
+
+
+def run_loop(env, folder):
+    image = ROOT / "build/rtl/calib.vvp"
+    if not image.is_file():
+        raise BenchError(f"{image} is missing: run make logic")
+    link = folder / "calib.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = ngspice(loop_deck(env), folder, "loop")
+    done = measured(text, "done_end") > env["vdd"] / 2
+    error = measured(text, "err_end") > env["vdd"] / 2
+    code = rfmeas.code_from_bits([measured(text, f"b{bit}_end") for bit in range(5)], env["vdd"])
+    figures = {"code": code, "cal_done": int(done and not error), "cal_err": int(error),
+               "idd_amp_ma": -measured(text, "idd_amp") * 1e3}
+    if done:
+        figures["iref_max_v"] = measured(text, "iref_max")
+        figures["t_done_us"] = measured(text, "t_done") * 1e6
+    return figures
+
+
+def run_ac(env, folder, code):
+    out = folder / "ac"
+    out.mkdir(exist_ok=True)
+    text = ngspice(ac_deck(env, code, out), folder, "ac")
+    current = re.findall(rf"(?im)^@m\.xtop\.xlna\.xm1\S*\[id\]\s*=\s*({NUMBER})", text)
+    if not current:
+        raise MeasureError("M1's drain current is not in the log")
+    table = rfmeas.read_table(out / "ac.txt")
+    freq = rfmeas.column(table, "frequency")
+    gain = rfmeas.db20(2 * rfmeas.column(table, "v(mixg)"))
+    f_peak, _ = rfmeas.peak(freq, gain)
+    low, high = rfmeas.band_3db(freq, gain)
+    gamma = rfmeas.s11(rfmeas.value_at(freq, rfmeas.column(table, "v(rfin)"), CENTRE),
+                       rfmeas.value_at(freq, rfmeas.column(table, "v(emf)"), CENTRE))
+    noise = rfmeas.read_table(out / "noise.txt")
+    nf = rfmeas.noise_figure_db(rfmeas.column(noise, "inoise_spectrum"), SOURCE_OHMS)
+    return {"f_peak_ghz": f_peak / 1e9, "gain_4g_db": rfmeas.value_at(freq, gain, CENTRE),
+            "bw_3db_mhz": (high - low) / 1e6, "s11_4g_db": float(rfmeas.db20(gamma)),
+            "nf_4g_db": rfmeas.value_at(rfmeas.column(noise, "frequency"), nf, CENTRE),
+            "id_m1_ua": float(current[-1]) * 1e6}
+
+
+def run_sweep(env, folder):
+    out = folder / "sweep"
+    out.mkdir(exist_ok=True)
+    ngspice(sweep_deck(env, out), folder, "sweep")
+    peaks = {}
+    for code in CODES:
+        table = rfmeas.read_table(out / f"code{code:02d}.txt")
+        freq = rfmeas.column(table, "frequency")
+        peaks[code] = rfmeas.peak(freq, rfmeas.db20(2 * rfmeas.column(table, "v(mixg)")))[0]
+    return peaks
+
+
+def environment():
+    try:
+        return {"corner": os.environ["SIGNOFF_CORNER"], "header": Path(os.environ["SIGNOFF_HEADER"]),
+                "netlist": Path(os.environ["SIGNOFF_NETLIST"]), "dir": Path(os.environ["SIGNOFF_DIR"]),
+                "vdd": float(os.environ["SIGNOFF_VDD"])}
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set: the bench runs under signoff") from None
+
+
+def main():
+    env = environment()
+    figures = run_loop(env, env["dir"])
+    peaks = run_sweep(env, env["dir"])
+    figures |= run_ac(env, env["dir"], figures["code"])
+    best = rfmeas.best_code(peaks, CENTRE)
+    figures |= {"code_best": best, "code_err_lsb": abs(figures["code"] - best),
+                "step_pct": rfmeas.step_pct(peaks, figures["code"], CENTRE),
+                "f_code0_ghz": peaks[0] / 1e9, "f_code31_ghz": peaks[31] / 1e9}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+* ==============================================================================
+* biasmirror.spice: M1 bias from the reference, enable-gated
+* ==============================================================================
+* The input diode never turns off: IIN is also the timer's steering dump, and
+* a cut diode would let 1 uA charge that node towards junction breakdown. EN
+* gates only the output stage, and EN low holds VB, so M1, at VSS.
+* P0 is 12 um wide because the kit's pfet_01v8 bins for 5 to 7 um of total
+* width fail their own parameter check (negative vsat) at L = 1 and 1.5 um.
+.subckt biasmirror IIN VB EN VDD VSS
+
+* ---- input diode and first ratio ---------------------------------------------
+XN0   IIN  IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=1     w=2    nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ 1 uA diode
+XN1   PG   IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=1     w=22   nf=11
++     ad=3.48   as=3.48   pd=27.48  ps=27.48                  $ 11 fingers, 11 uA
+
+* ---- second ratio ------------------------------------------------------------
+XP0   PG   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=12   nf=6
++     ad=1.74   as=2.32   pd=13.74  ps=18.32                  $ 6 fingers
+XP1   PS   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=236  nf=118
++     ad=34.22  as=34.8   pd=270.2  ps=274.8                  $ 118 fingers, 216 uA
+XPEN  VB   ENB  PS   VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4    nf=2
++     ad=0.58   as=1.16   pd=4.58   ps=9.16                   $ output switch
+
+* ---- replica of M1 -----------------------------------------------------------
+* M1 carries 25.5 times the replica's current, not 30 times, because its
+* drain sits 0.12 V lower (drain-induced barrier lowering). The second ratio
+* is sized for that.
+XNR   VB   VB   VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=10   nf=2
++     ad=1.45   as=2.9    pd=10.58  ps=21.16                  $ 2 of M1's 60 fingers
+
+* ---- enable ------------------------------------------------------------------
+XNPD  VB   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=1    nf=1
++     ad=0.29   as=0.29   pd=2.58   ps=2.58                   $ holds M1 off
+XPI   ENB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=1    nf=1
++     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNI   ENB  EN   VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.5  nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+.ends biasmirror
