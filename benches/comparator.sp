@@ -60,6 +60,7 @@ meas tran cross_vh when v(inp)=v(inn) rise=1 td=5.5u
 meas tran out_vh   when v(out)=$&half rise=1 td=5.5u
 meas tran idd_on   avg i(Vdd) from=1.2u to=1.6u
 meas tran out_enable_v max v(out) from=0.6u to=1.6u
+meas tran out_off_v    max v(out) from=8.5u to=9u
 meas tran idd_off  avg i(Vdd) from=8.5u to=9u
 
 let offset_vl_mv = ($trip_vl - 0.9) * 1e3
@@ -72,6 +73,6 @@ let icmp_ua = -idd_on * 1e6
 let ioff_na = -idd_off * 1e9
 print offset_vl_mv offset_vh_mv offset_diff_mv
 print delay_vl_ns delay_vh_ns delay_diff_ns
-print icmp_ua ioff_na out_enable_v
+print icmp_ua ioff_na out_enable_v out_off_v
 .endc
 .end

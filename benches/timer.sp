@@ -35,15 +35,28 @@ Vstmn  stm_n   0       pwl(0 {vdd} 3.05u {vdd} 3.0502u 0 31u 0 31.0002u {vdd})
 Vstsn  sts_n   0       pwl(0 {vdd} 35.05u {vdd} 35.0502u 0 61u 0 61.0002u {vdd})
 Vclr   clr     0       pwl(0 0 2.5u 0 2.5002u {vdd} 32u {vdd} 32.0002u 0 34u 0 34.0002u {vdd})
 
-* The first synchronised CMP rise sets REFH and the second stops the ramp,
-* 1.4 us late through the RC, so that each cap passes 1.35 V.
+* The first buffered CMP rise sets REFH and the second stops the ramp,
+* 1.4 us late, so that each cap passes 1.35 V. This sequencer stands in for the
+* logic and is event-driven: a transistor flip-flop here lost its state on a
+* long time step when the comparator switched.
 Xsync  cmp     0       0       vdd     vdd     cmps    sky130_fd_sc_hd__buf_2
-Xrefh  cmps    vdd     clr     0       0       vdd     vdd     refh_q  sky130_fd_sc_hd__dfrtp_1
-Xstop  cmps    refh_q  clr     0       0       vdd     vdd     stop    sky130_fd_sc_hd__dfrtp_1
-Rstop  stop    stopd   2meg
-Cstop  stopd   0       1p
-Xgm    stm_n   stopd   0       0       vdd     vdd     stm_in  sky130_fd_sc_hd__nor2_1
-Xgs    sts_n   stopd   0       0       vdd     vdd     sts_in  sky130_fd_sc_hd__nor2_1
+Aadc   [cmps clr stm_n sts_n] [cmpd clrd stmnd stsnd] to_logic
+Ahigh  high    tie_high
+Aclr   clrd    clearing inverter
+Arefh  high    cmpd    NULL    clearing refhd   refhnd  flop
+Astop  refhd   cmpd    NULL    clearing stopd   stopnd  flop
+Adly   stopd   stoplate   late
+Agm    [stmnd stoplate] stmd  nor
+Ags    [stsnd stoplate] stsd  nor
+Adac   [stmd stsd refhd] [stm_in sts_in refh_q] to_analog
+
+.model to_logic  adc_bridge(in_low=0.85 in_high=0.85 rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+.model tie_high  d_pullup
+.model inverter  d_inverter(rise_delay=10p fall_delay=10p)
+.model nor       d_nor(rise_delay=10p fall_delay=10p)
+.model flop      d_dff(clk_delay=100p reset_delay=100p rise_delay=10p fall_delay=10p)
+.model late      d_buffer(rise_delay=1.4u fall_delay=10p)
 
 * controls through the logic's output buffers
 Xbstm  stm_in  0       0       vdd     vdd     stm     sky130_fd_sc_hd__buf_2
@@ -53,16 +66,12 @@ Xbsel  sels_in 0       0       vdd     vdd     sels    sky130_fd_sc_hd__buf_2
 Xbrefh refh_q  0       0       vdd     vdd     refh    sky130_fd_sc_hd__buf_2
 Xben   en_in   0       0       vdd     vdd     cmpen   sky130_fd_sc_hd__buf_2
 
-* Gear integration: with the trapezoidal rule a latch in the bench flipped
-* without a clock edge when the comparator switched.
-.option method=gear
-
 .control
 set num_threads=1
 save v(tmim) v(tmos) v(ramp) v(vref) v(iref) v(cmp) v(vdd)
 tran 2n 64u 0 10n
 
-* DR-2 headroom and DR-8
+* switch headroom and the IREF node
 meas tran tmim_max_v max v(tmim) from=3u  to=32u
 meas tran tmos_max_v max v(tmos) from=35u to=62u
 meas tran ramp_max_v max v(ramp)
@@ -70,12 +79,16 @@ meas tran vref_max_v max v(vref)
 meas tran iref_max_v max v(iref)
 
 * ramp times, 0.9 V to 1.3 V
-meas tran mim_vl when v(ramp)=0.9 rise=1
-meas tran mim_vh when v(ramp)=1.3 rise=1
-meas tran mos_vl when v(ramp)=0.9 rise=2
-meas tran mos_vh when v(ramp)=1.3 rise=2
+* Each ramp is searched from its own start: the kickback when REFH switches
+* lifts RAMP, which can cross 0.9 V again on its way back.
+meas tran mim_vl when v(ramp)=0.9 rise=1 td=3u
+meas tran mim_vh when v(ramp)=1.3 rise=1 td=3u
+meas tran mos_vl when v(ramp)=0.9 rise=1 td=35u
+meas tran mos_vh when v(ramp)=1.3 rise=1 td=35u
 
 * held caps
+* The simulator's gmin sets a floor of about 5 pA on the leakage, the same at
+* -40 C as at 85 C.
 meas tran mim_hold1 find v(tmim) at=21u
 meas tran mim_hold2 find v(tmim) at=31u
 meas tran mos_hold1 find v(tmos) at=51u
@@ -86,10 +99,10 @@ meas tran mos_hold2 find v(tmos) at=61u
 * when the comparator switches makes RAMP and VREF touch again right after.
 meas tran vdd_run avg v(vdd) from=2u to=3u
 let half = vdd_run / 2
-meas tran out_mim_vl when v(cmp)=$&half rise=1
-meas tran out_mim_vh when v(cmp)=$&half rise=2
-meas tran out_mos_vl when v(cmp)=$&half rise=3
-meas tran out_mos_vh when v(cmp)=$&half rise=4
+meas tran out_mim_vl when v(cmp)=$&half rise=1 td=3u
+meas tran out_mim_vh when v(cmp)=$&half rise=2 td=3u
+meas tran out_mos_vl when v(cmp)=$&half rise=1 td=35u
+meas tran out_mos_vh when v(cmp)=$&half rise=2 td=35u
 
 let t_mim_us = (mim_vh - mim_vl) * 1e6
 let t_mos_us = (mos_vh - mos_vl) * 1e6

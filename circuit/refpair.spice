@@ -9,9 +9,10 @@ XCmim  TMIM VSS sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 mult=697 m=697  $ 697 u
 
 * ---- MOS-gate reference --------------------------------------------------------
 * 13 gates of 10 um by 10 um, 0.76 pF each in inversion, 9.9 pF in all. The long
-* gate keeps the overlap share, which moves with the corner, under 1%; 10 um is
-* short enough for the channel to follow a ramp of 0.1 V/us. Above 0.9 V the
-* gate is at least 0.2 V past threshold at ss_cold, so the channel stays inverted.
+* gate keeps small the share of overlap, which moves with the corner, and 10 um
+* is still short enough for the channel to follow a ramp of 0.1 V/us. From
+* 0.9 V to 1.3 V each gate stays within 4% of its 1.3 V capacitance at tt,
+* ss_cold and ff_hot: the channel is inverted over the whole timed span.
 XMg1   VSS  TMOS VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMg2   VSS  TMOS VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMg3   VSS  TMOS VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
