@@ -22,7 +22,7 @@ all: logic
 
 # ---- main job: the closed loop at typical ----------------------------------------
 trim: logic
-	signoff sim signoff/toplark.toml trim --corner tt
+	signoff sim signoff/toplark.toml trim --corner tt --samples 0
 
 # ---- tests and sign-off ---------------------------------------------------------------
 test: logic constants test-python test-logic signoff pending

@@ -81,6 +81,8 @@ Xlogic CLK RSTN CAL CMP {' '.join(f'B{bit}' for bit in range(5))} AMP_EN STM STS
 .include {ROOT}/benches/calib_logic.spice
 .control
 set num_threads=1
+* KLU takes a quarter off this run; the .noise decks keep the default solver
+option klu
 save v(done) v(err) v(iref) i(vdd) {' '.join(f'v({node})' for node in BITS)}
 tran 2n {LOOP_END:g} 0 2n
 meas tran t_done when v(done)={env['vdd'] / 2} rise=1

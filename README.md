@@ -47,7 +47,8 @@ through the kit's `sky130_fd_sc_hd__buf_2`.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/toplark.toml` (its
+The figures below are from `signoff run signoff/toplark.toml` in `.ci/run` on
+a clean clone of commit 30cdbab (its
 `spec/table.md`), on the schematic of every block with estimated wire loads,
 at the five locked corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and
 ff_hot at 1.89 V; -40 C and 85 C, each paired with the MIM high or low corner)
@@ -90,12 +91,15 @@ The project's own rows cover the design-review findings
 
 At typical, the closed loop (`make trim`) picks code 16, which is also the
 best-centring code, and DONE rises 24.8 us into the run (reset is released at 0.2 us).
-A trim run takes about 3.3 minutes of one core alone and about 4.5 minutes
+A trim run takes about 2.6 minutes of one core alone and about 3.5 minutes
 with eight runs in parallel. The constants of the logic come from the typical
 block runs of `scripts/block_runs.py`: Nmim0 = 410.2, Nmos0 = 407.3 counts,
 a = 36.74 and b = 0.94 LSB, k0 = 16.21.
 
-CI_TIME_PLACEHOLDER
+`.ci/run` on a clean clone of commit 30cdbab, on 8 cores, took 13 minutes
+33 seconds: about a minute and a half for the constants and the tests, the
+rest for `signoff run`, whose 25 trim runs (five corners and 20 samples)
+dominate.
 
 ## 3. Use
 
