@@ -16,16 +16,20 @@ LOGIC_CASES  := tests/cases/logic_cases.txt
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic
+.PHONY: all setup trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic
 
 all: logic
 
+# ---- Python packages that the benches and tests import ----------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
+
 # ---- main job: the closed loop at typical ----------------------------------------
-trim: logic
+trim: setup logic
 	signoff sim signoff/toplark.toml trim --corner tt --samples 0
 
 # ---- tests and sign-off ---------------------------------------------------------------
-test: logic constants test-python test-logic signoff pending
+test: setup logic constants test-python test-logic signoff pending
 
 test-python: logic
 	$(PYTHON) -m pytest -q tests

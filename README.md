@@ -108,8 +108,8 @@ Two commands do all of the set-up on a fresh machine of this project's kind
 
 | command     | what it does |
 |-------------|--------------|
-| `make trim` | builds the logic image and runs the closed loop at typical: the 40 us calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
-| `make test` | builds from source (the logic image, the typical block runs and the constants package), runs the tests (`pytest`, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`; this is what `.ci/run` calls |
+| `make trim` | installs the Python packages it imports (numpy, pytest), builds the logic image and runs the closed loop at typical: the 40 us calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
+| `make test` | installs the same packages, builds from source (the logic image, the typical block runs and the constants package), runs the tests (`pytest`, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`; this is what `.ci/run` calls |
 
 `make package` reruns the typical block runs and rewrites the generated
 `rtl/calib_constants_pkg.sv`.
@@ -122,7 +122,7 @@ and over the mismatch samples. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure is on the pending list
 `signoff/pending`, which CI prints. It also needs ngspice 45 (with d_cosim and
 Icarus's ivlng), Icarus Verilog 13, Yosys, the SKY130 kit under `$PDK_ROOT`,
-GNU make and Python 3 with pytest and numpy (installed by `.ci/run`).
+GNU make and Python 3 with pytest and numpy (installed by both commands).
 
 ## 5. Files
 
