@@ -48,7 +48,7 @@ through the kit's `sky130_fd_sc_hd__buf_2`.
 ## 2. Results
 
 The figures below are from `signoff run signoff/toplark.toml` in `.ci/run` on
-a clean clone of commit 30cdbab (its
+a clean clone of commit c6180db (its
 `spec/table.md`), on the schematic of every block with estimated wire loads,
 at the five locked corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and
 ff_hot at 1.89 V; -40 C and 85 C, each paired with the MIM high or low corner)
@@ -96,8 +96,8 @@ with eight runs in parallel. The constants of the logic come from the typical
 block runs of `scripts/block_runs.py`: Nmim0 = 410.2, Nmos0 = 407.3 counts,
 a = 36.74 and b = 0.94 LSB, k0 = 16.21.
 
-`.ci/run` on a clean clone of commit 30cdbab, on 8 cores, took 13 minutes
-33 seconds: about a minute and a half for the constants and the tests, the
+`.ci/run` on a clean clone of commit c6180db, on 8 cores, took 11 minutes
+9 seconds: about a minute and a half for the constants and the tests, the
 rest for `signoff run`, whose 25 trim runs (five corners and 20 samples)
 dominate.
 
