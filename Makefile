@@ -16,7 +16,7 @@ LOGIC_CASES  := tests/cases/logic_cases.txt
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic
+.PHONY: all setup trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic layout extract crossings
 
 all: logic
 
@@ -25,16 +25,16 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
 
 # ---- main job: the closed loop at typical ----------------------------------------
-trim: setup logic
+trim: setup logic layout
 	signoff sim signoff/toplark.toml trim --corner tt --samples 0
 
 # ---- tests and sign-off ---------------------------------------------------------------
-test: setup logic constants test-python test-logic signoff pending
+test: setup logic layout extract constants test-python test-logic signoff pending
 
 test-python: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -47,8 +47,25 @@ pending:
 constants: build/constants/typical.json
 	$(PYTHON) scripts/gen_constants.py $(CONSTANTS_IN) build/constants/calib_constants_pkg.sv
 
-build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfmeas.py $(wildcard circuit/*.spice) benches/parts.spice benches/mixer_load.spice
+build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfmeas.py $(wildcard circuit/*.spice) benches/parts.spice benches/mixer_load.spice build/extracted/core.spice signoff/toplark.toml
 	$(PYTHON) scripts/block_runs.py $@
+
+# ---- extracted core, as sign-off simulates it ------------------------------------------
+extract: build/extracted/core.spice
+
+build/extracted/core.spice: build/layout/core.gds circuit/core.spice circuit/lna.spice circuit/bank.spice circuit/refpair.spice signoff/core.toml
+	signoff extract signoff/core.toml core
+
+# ---- block benches at the crossings of the ranges, outside CI -----------------------
+CROSSING_CORNERS := ss_cold_low ff_hot_low ss_passive_low_cold ss_passive_low_hot ff_passive_high_cold ff_passive_high_hot
+CROSSING_BENCHES := rf stab timer comparator step
+
+crossings: logic layout
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner 2>&1 | head -1; \
+	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench-$$corner.log; \
+	done; done
 
 package: constants
 	cp build/constants/calib_constants_pkg.sv $(RTL_PACKAGE)
@@ -77,3 +94,17 @@ synth-logic:
 	mkdir -p build/rtl
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log \
 	  -p "read_slang $(RTL_SYNTH); synth -top calib_logic -flatten; check -assert; stat"
+
+# ---- drawn core: Magic in batch, and the datasheet's picture of it ---------------
+MAGIC        ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY   ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	$(KLAYOUT_PY) scripts/layout_png.py build/layout/core.gds $@

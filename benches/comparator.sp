@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator.sp: comparator offset, delay and current at both levels
+* comparator.sp: comparator offset, delay, trip margin and current
 * ==============================================================================
 .include benches/parts.spice
 .include circuit/comparator.spice
@@ -33,46 +33,88 @@ Xload  out     0       0       vlog    vlog    sync    sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(vdd) i(Vdd)
+save v(inp) v(inn) v(out) v(vdd) i(Vdd) v(xdut.y) v(xdut.x)
 
-* static offset at each level
-dc Vinp 0.87 0.93 10u
+* static offset and trip margin at each level
+* The margin is how far the OTA output Y rests from the inverter's trip,
+* 20 mV (200 ns of ramp) before and after the crossing.
+dc Vinp 0.85 0.95 20u
 meas dc vdd_dc find v(vdd) at=0.9
 let half = vdd_dc / 2
 set half = "$&half"
-meas dc trip_vl when v(out)=$half rise=1
-set trip_vl = "$&trip_vl"
+meas dc trip_vl    when v(out)=$half rise=1
+meas dc ytrip_vl   find v(xdut.y) when v(out)=$half rise=1
+meas dc ybal_vl    find v(xdut.x) at=0.9
+meas dc ywait_vl   find v(xdut.y) at=0.88
+meas dc ydone_vl   find v(xdut.y) at=0.92
+set trip_vl  = "$&trip_vl"
+set ytrip_vl = "$&ytrip_vl"
+set ybal_vl  = "$&ybal_vl"
+set ywait_vl = "$&ywait_vl"
+set ydone_vl = "$&ydone_vl"
+
 alter Vshift dc=0.4
-dc Vinp 1.27 1.33 10u
-meas dc trip_vh when v(out)=$half rise=1
-set trip_vh = "$&trip_vh"
+dc Vinp 1.25 1.35 20u
+meas dc trip_vh    when v(out)=$half rise=1
+meas dc ytrip_vh   find v(xdut.y) when v(out)=$half rise=1
+meas dc ybal_vh    find v(xdut.x) at=1.3
+meas dc ywait_vh   find v(xdut.y) at=1.28
+meas dc ydone_vh   find v(xdut.y) at=1.32
+set trip_vh  = "$&trip_vh"
+set ytrip_vh = "$&ytrip_vh"
+set ybal_vh  = "$&ybal_vh"
+set ywait_vh = "$&ywait_vh"
+set ydone_vh = "$&ydone_vh"
 alter Vshift dc=0
 
-* delay on the ramp, current on and off
+* delay on the ramp, enable, current on and off
 * Each crossing is looked for after its own start time, because the kickback
 * when the comparator switches makes INP and INN touch again right after.
 tran 1n 9u
 meas tran vdd_on avg v(vdd) from=1.2u to=1.6u
-let half = vdd_on / 2
+let halft = vdd_on / 2
 meas tran cross_vl when v(inp)=v(inn) rise=1 td=1.5u
-meas tran out_vl   when v(out)=$&half rise=1 td=1.5u
+meas tran out_vl   when v(out)=$&halft rise=1 td=1.5u
 meas tran cross_vh when v(inp)=v(inn) rise=1 td=5.5u
-meas tran out_vh   when v(out)=$&half rise=1 td=5.5u
-meas tran idd_on   avg i(Vdd) from=1.2u to=1.6u
+meas tran out_vh   when v(out)=$&halft rise=1 td=5.5u
+let tenth  = vdd_on / 10
+let ninth  = vdd_on * 9 / 10
+meas tran out_10   when v(out)=$&tenth rise=1 td=5.5u
+meas tran out_90   when v(out)=$&ninth rise=1 td=5.5u
+meas tran idd_wait avg i(Vdd) from=1.2u to=1.6u
+meas tran idd_done avg i(Vdd) from=6.3u to=6.5u
 meas tran out_enable_v max v(out) from=0.6u to=1.6u
+meas tran out_ready_v  find v(out) at=0.92u
 meas tran out_off_v    max v(out) from=8.5u to=9u
 meas tran idd_off  avg i(Vdd) from=8.5u to=9u
 
-let offset_vl_mv = ($trip_vl - 0.9) * 1e3
-let offset_vh_mv = ($trip_vh - 1.3) * 1e3
+* figures
+let offset_vl_mv   = ($trip_vl - 0.9) * 1e3
+let offset_vh_mv   = ($trip_vh - 1.3) * 1e3
 let offset_diff_mv = abs(offset_vh_mv - offset_vl_mv)
-let delay_vl_ns = (out_vl - cross_vl) * 1e9
-let delay_vh_ns = (out_vh - cross_vh) * 1e9
-let delay_diff_ns = abs(delay_vh_ns - delay_vl_ns)
-let icmp_ua = -idd_on * 1e6
-let ioff_na = -idd_off * 1e9
+let delay_vl_ns    = (out_vl - cross_vl) * 1e9
+let delay_vh_ns    = (out_vh - cross_vh) * 1e9
+let delay_diff_ns  = abs(delay_vh_ns - delay_vl_ns)
+let delay_ns       = (delay_vl_ns + delay_vh_ns + delay_diff_ns) / 2
+let out_rise_ns     = (out_90 - out_10) * 1e9
+let icmp_ua        = -1e6 * (idd_wait + idd_done - abs(idd_wait - idd_done)) / 2
+let ioff_na        = -idd_off * 1e9
+let ytrip_v        = $ytrip_vl
+let ybal_vl_v      = $ybal_vl
+let ybal_vh_v      = $ybal_vh
+let margin_wait_vl_mv = ($ywait_vl - $ytrip_vl) * 1e3
+let margin_done_vl_mv = ($ytrip_vl - $ydone_vl) * 1e3
+let margin_wait_vh_mv = ($ywait_vh - $ytrip_vh) * 1e3
+let margin_done_vh_mv = ($ytrip_vh - $ydone_vh) * 1e3
+let trip_margin_mv = margin_wait_vl_mv
+let trip_margin_mv = margin_done_vl_mv < trip_margin_mv ? margin_done_vl_mv : trip_margin_mv
+let trip_margin_mv = margin_wait_vh_mv < trip_margin_mv ? margin_wait_vh_mv : trip_margin_mv
+let trip_margin_mv = margin_done_vh_mv < trip_margin_mv ? margin_done_vh_mv : trip_margin_mv
+
 print offset_vl_mv offset_vh_mv offset_diff_mv
-print delay_vl_ns delay_vh_ns delay_diff_ns
-print icmp_ua ioff_na out_enable_v out_off_v
+print delay_vl_ns delay_vh_ns delay_ns delay_diff_ns out_rise_ns
+print ytrip_v ybal_vl_v ybal_vh_v
+print margin_wait_vl_mv margin_done_vl_mv margin_wait_vh_mv margin_done_vh_mv trip_margin_mv
+print icmp_ua ioff_na out_enable_v out_ready_v out_off_v
 .endc
 .end

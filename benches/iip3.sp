@@ -4,8 +4,7 @@
 .include benches/parts.spice
 .include benches/mixer_load.spice
 .include circuit/coils.spice
-.include circuit/lna.spice
-.include circuit/bank.spice
+.include circuit/core.spice
 .include circuit/biasmirror.spice
 .include circuit/wires.spice
 
@@ -44,8 +43,8 @@ Xbufen vlog    0       0       vlog    vlog    amp_en  sky130_fd_sc_hd__buf_2
 Xiref  dump    0       bench_iref
 
 * ---- RF chain ----------------------------------------------------------------
-Xlna   gx      s       out     vb      vdd     0       lna
-Xbank  out     b0      b1      b2      b3      b4      vdd     0       bank
+Xcore  gx      s       out     vb      0       0       b0      b1      b2      b3      b4
++      vdd     0       core
 Xbias  dump    vb      amp_en  vdd     0       biasmirror
 Xwire  rfin    gx      s       out     dump    0       0       0       0       0       wires
 Xmix   out     gate    vmix    0       mixer_load

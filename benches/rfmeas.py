@@ -172,3 +172,125 @@ def code_from_bits(levels, vdd):
             raise MeasureError(f"bit {weight} sits at {level:.3g} V, no logic level")
         code |= (level > vdd / 2) << weight
     return code
+
+
+# ---- bank steps -----------------------------------------------------------------------
+
+def _code_peaks(peaks):
+    """Peaks of codes 0 to N, each a finite frequency."""
+    codes = sorted(peaks)
+    if len(codes) < 2 or codes != list(range(len(codes))):
+        raise MeasureError(f"codes must run from 0 without a gap, got {codes}")
+    freq = np.array([peaks[code] for code in codes], float)
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise MeasureError("a peak frequency is not a positive number")
+    return freq
+
+
+def referred_step_pct(f_low, f_high, centre):
+    """Step from a code (peak f_low) to the next (f_high), referred to a tank
+    resonant at the centre: (f_low - f_high) / f_mid * (centre / f_mid)^2 in %.
+    That is the capacitance step as a share of twice the tank at the centre, so
+    steps at either end of the range compare with the trimmed one."""
+    if not (f_low > 0 and f_high > 0 and centre > 0) or not math.isfinite(f_low + f_high + centre):
+        raise MeasureError("peak frequencies and centre must be positive numbers")
+    if f_high >= f_low:
+        raise MeasureError(f"the peak does not fall from {f_low:.6g} Hz to {f_high:.6g} Hz")
+    middle = (f_low + f_high) / 2
+    return (f_low - f_high) / middle * (centre / middle) ** 2 * 100
+
+
+def referred_steps(peaks, centre):
+    """Every referred step of a full sweep, step k from code k to k + 1."""
+    freq = _code_peaks(peaks)
+    return [referred_step_pct(freq[code], freq[code + 1], centre) for code in range(freq.size - 1)]
+
+
+def continuous_code(peaks, centre):
+    """The code, as a real number, at which the gain peak crosses the centre:
+    linear in 1/f^2 (that is, in capacitance) between the two codes around it."""
+    freq = _code_peaks(peaks)
+    if np.any(np.diff(freq) >= 0):
+        raise MeasureError("the peak does not fall with every code")
+    if not freq[-1] <= centre <= freq[0]:
+        raise MeasureError(f"{centre:.6g} Hz lies outside the codes' range {freq[-1]:.6g} to {freq[0]:.6g} Hz")
+    code = min(int(np.searchsorted(-freq, -centre, side="right")) - 1, freq.size - 2)
+    low, high, target = freq[code] ** -2, freq[code + 1] ** -2, centre ** -2
+    return code + (target - low) / (high - low)
+
+
+# ---- tank at a node ---------------------------------------------------------------------
+
+def coil_admittance(freq, inductance, resistance):
+    """A coil with its series loss."""
+    if inductance <= 0 or resistance < 0:
+        raise MeasureError("a coil needs a positive inductance and a loss of zero or more")
+    return 1 / (resistance + 2j * math.pi * np.asarray(freq, float) * inductance)
+
+
+def tank_capacitance(freq, v_node, inductance, resistance):
+    """Capacitance at a node fed by 1 A (AC), with its coil's own branch taken
+    out of the node's admittance."""
+    v_node = np.asarray(v_node, complex)
+    if np.any(np.abs(v_node) == 0) or not np.all(np.isfinite(v_node)):
+        raise MeasureError("the node voltage is zero or not a number")
+    admittance = 1 / v_node - coil_admittance(freq, inductance, resistance)
+    return admittance.imag / (2 * math.pi * np.asarray(freq, float))
+
+
+def node_capacitance(freq, c_series, v_top, v_node):
+    """Capacitance from a node to ground, found from the divider that a known
+    series capacitor (from the top node) makes with it."""
+    v_top, v_node = np.asarray(v_top, complex), np.asarray(v_node, complex)
+    if c_series <= 0 or np.any(np.abs(v_node) == 0):
+        raise MeasureError("the series capacitor and the node voltage must not be zero")
+    omega = 2 * math.pi * np.asarray(freq, float)
+    return (1j * omega * c_series * (v_top - v_node) / v_node).imag / omega
+
+
+def series_junction(c_series, c_node, c_junction):
+    """What a junction adds at the top of a series capacitor when it sits at
+    the bottom node, beside the rest of that node's capacitance: the tank with
+    it less the tank without it."""
+    if not (c_series > 0 and c_junction >= 0 and c_node > c_junction):
+        raise MeasureError("need a positive series capacitor and a node holding more than its junction")
+    rest = c_node - c_junction
+    return c_series * c_node / (c_series + c_node) - c_series * rest / (c_series + rest)
+
+
+def edwards_sinsky_mu(s11, s12, s21, s22):
+    """mu of a two-port: 1 or more at a frequency means unconditionally stable there."""
+    s11, s12, s21, s22 = (np.asarray(value, complex) for value in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise MeasureError("mu is undefined where the denominator is zero")
+    return (1 - np.abs(s11) ** 2) / denominator
+
+
+def least(freq, values, where=None):
+    """Least value and its frequency, over the points where `where` is true."""
+    freq, values = _check_sweep(freq, np.asarray(values, float))
+    keep = np.ones(freq.size, bool) if where is None else np.asarray(where, bool)
+    if keep.shape != freq.shape or not keep.any():
+        raise MeasureError("no point to take the least of")
+    index = np.flatnonzero(keep)[np.argmin(values[keep])]
+    return float(values[index]), float(freq[index])
+
+
+def kick_decay(time, values, delay):
+    """Ringing after a kick into a circuit at rest: the largest excursion from
+    the resting level in [start + delay, start + 2 delay] over that in
+    [start, start + delay), where the kick starts at the first sample that
+    moves by 1% of the largest excursion."""
+    time, values = _check_sweep(time, values)
+    excursion = np.abs(values - values[0])
+    largest = excursion.max()
+    if delay <= 0 or largest == 0:
+        raise MeasureError("no kick in the record, or no delay to wait")
+    start = time[np.argmax(excursion > 0.01 * largest)]
+    if time[-1] < start + 2 * delay:
+        raise MeasureError("the record ends before two delays past the kick")
+    first = (time >= start) & (time < start + delay)
+    later = (time >= start + delay) & (time <= start + 2 * delay)
+    return float(excursion[later].max() / excursion[first].max())

@@ -6,6 +6,7 @@
 .include circuit/refpair.spice
 .include circuit/timer.spice
 .include circuit/comparator.spice
+.include circuit/biasmirror.spice
 
 * ---- supply, reference current and levels ------------------------------------
 Vdd    vsrc    0       {vdd}
@@ -16,24 +17,30 @@ Xlev   vl      vh_lev  0       bench_levels
 * VH steps up by 0.15 V at the end, to show that the VREF switch passes 1.35 V.
 Vvhx   vh      vh_lev  pwl(0 0 62u 0 63u 0.15)
 
-* ---- dump: stands in for the bias mirror's input diode -----------------------
-XMdump dump    dump    0       0       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- dump: the bias mirror's input diode ------------------------------------
+* Vdump carries the dump current. VB is M1's bias; in amplify mode it must not
+* move when the logic drives STM and STS.
+Vdump  dump    dump_in dc 0
+Xbias  dump_in vb      amp_en  vdd     0       biasmirror
 
 * ---- blocks under test -------------------------------------------------------
 Xwire  0 0 0 0 iref tmim tmos ramp vref 0 wires
 Xref   tmim    tmos    0       refpair
-Xtim   iref tmim tmos ramp vl vh vref dump stm sts rst sels refh vdd 0 timer
+Xtim   iref tmim tmos ramp vl vh vref dump stm sts rst sels refh amp_en vdd 0 timer
 Xcmp   ramp    vref    cmp     cmpen   vdd     0       comparator
 
 * ---- sequence ----------------------------------------------------------------
 * MIM ramp from 3 us, held from its stop to 32 us; MOS ramp from 35 us, held
 * to 62 us. Hold windows 21 to 31 us and 51 to 61 us give the leakage.
+* Amplify mode from 64 us: AMP_EN high, and from 68 us STM and STS driven
+* high with RST low, the wrong way.
 Vrst   rst_in  0       pwl(0 {vdd} 3u {vdd} 3.0002u 0 32u 0 32.0002u {vdd} 35u {vdd} 35.0002u 0)
 Vsels  sels_in 0       pwl(0 0 33u 0 33.0002u {vdd})
-Ven    en_in   0       pwl(0 0 2u 0 2.0002u {vdd})
-Vstmn  stm_n   0       pwl(0 {vdd} 3.05u {vdd} 3.0502u 0 31u 0 31.0002u {vdd})
-Vstsn  sts_n   0       pwl(0 {vdd} 35.05u {vdd} 35.0502u 0 61u 0 61.0002u {vdd})
-Vclr   clr     0       pwl(0 0 2.5u 0 2.5002u {vdd} 32u {vdd} 32.0002u 0 34u 0 34.0002u {vdd})
+Ven    en_in   0       pwl(0 0 2u 0 2.0002u {vdd} 64u {vdd} 64.0002u 0)
+Vamp   amp_in  0       pwl(0 0 64u 0 64.0002u {vdd})
+Vstmn  stm_n   0       pwl(0 {vdd} 3.05u {vdd} 3.0502u 0 31u 0 31.0002u {vdd} 68u {vdd} 68.0002u 0)
+Vstsn  sts_n   0       pwl(0 {vdd} 35.05u {vdd} 35.0502u 0 61u 0 61.0002u {vdd} 68u {vdd} 68.0002u 0)
+Vclr   clr     0       pwl(0 0 2.5u 0 2.5002u {vdd} 32u {vdd} 32.0002u 0 34u 0 34.0002u {vdd} 64u {vdd} 64.0002u 0 65u 0 65.0002u {vdd})
 
 * The first buffered CMP rise sets REFH and the second stops the ramp,
 * 1.4 us late, so that each cap passes 1.35 V. This sequencer stands in for the
@@ -65,17 +72,18 @@ Xbrst  rst_in  0       0       vdd     vdd     rst     sky130_fd_sc_hd__buf_2
 Xbsel  sels_in 0       0       vdd     vdd     sels    sky130_fd_sc_hd__buf_2
 Xbrefh refh_q  0       0       vdd     vdd     refh    sky130_fd_sc_hd__buf_2
 Xben   en_in   0       0       vdd     vdd     cmpen   sky130_fd_sc_hd__buf_2
+Xbamp  amp_in  0       0       vdd     vdd     amp_en  sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(tmim) v(tmos) v(ramp) v(vref) v(iref) v(cmp) v(vdd)
-tran 2n 64u 0 10n
+save v(tmim) v(tmos) v(ramp) v(vref) v(iref) v(cmp) v(vdd) v(vb) v(stm) v(sts) i(Vdump)
+tran 2n 72u 0 10n
 
 * switch headroom and the IREF node
 meas tran tmim_max_v max v(tmim) from=3u  to=32u
 meas tran tmos_max_v max v(tmos) from=35u to=62u
-meas tran ramp_max_v max v(ramp)
-meas tran vref_max_v max v(vref)
+meas tran ramp_max_v max v(ramp) from=0 to=64u
+meas tran vref_max_v max v(vref) from=0 to=64u
 meas tran iref_max_v max v(iref)
 
 * ramp times, 0.9 V to 1.3 V
@@ -104,6 +112,16 @@ meas tran out_mim_vh when v(cmp)=$&half rise=2 td=3u
 meas tran out_mos_vl when v(cmp)=$&half rise=1 td=35u
 meas tran out_mos_vh when v(cmp)=$&half rise=2 td=35u
 
+* amplify mode, STM and STS low then driven high
+* The references were left near 1.44 V, and the hold resets them from 64 us.
+meas tran stm_high_v   min v(stm) from=69u to=72u
+meas tran sts_high_v   min v(sts) from=69u to=72u
+meas tran hold_tmim_v  max v(tmim) from=68u to=72u
+meas tran hold_tmos_v  max v(tmos) from=68u to=72u
+meas tran vb_low_v     avg v(vb) from=66u to=68u
+meas tran vb_high_v    avg v(vb) from=69u to=72u
+meas tran idump_high   avg i(Vdump) from=69u to=72u
+
 let t_mim_us = (mim_vh - mim_vl) * 1e6
 let t_mos_us = (mos_vh - mos_vl) * 1e6
 let cref_mim_pf = 1e-6 * (mim_vh - mim_vl) / 0.4 * 1e12
@@ -117,9 +135,15 @@ let cmp_delay_mim_vh_ns = (out_mim_vh - mim_vh) * 1e9
 let cmp_delay_mos_vl_ns = (out_mos_vl - mos_vl) * 1e9
 let cmp_delay_mos_vh_ns = (out_mos_vh - mos_vh) * 1e9
 
+let hold_tmim_mv = hold_tmim_v * 1e3
+let hold_tmos_mv = hold_tmos_v * 1e3
+let vb_shift_mv  = abs(vb_high_v - vb_low_v) * 1e3
+let idump_ua     = idump_high * 1e6
+
 print tmim_max_v tmos_max_v ramp_max_v vref_max_v iref_max_v
 print t_mim_us t_mos_us cref_mim_pf cref_mos_pf n_mim n_mos
 print leak_tmim_na leak_tmos_na
 print cmp_delay_mim_vl_ns cmp_delay_mim_vh_ns cmp_delay_mos_vl_ns cmp_delay_mos_vh_ns
+print stm_high_v sts_high_v hold_tmim_mv hold_tmos_mv idump_ua vb_high_v vb_shift_mv
 .endc
 .end

@@ -27,6 +27,11 @@ LOOP_END = 40e-6
 SOURCE_OHMS = 50.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONTROLS = ["AMP_EN", "STM", "STS", "RST", "SELS", "REFH", "CMPEN"]
+LEVEL_LOW = 0.9
+LEVEL_HIGH = 1.3
+COUNTS_PER_SECOND = 2 * 50e6
+PACKAGE = ROOT / "rtl/calib_constants_pkg.sv"
+M1_CURRENT = "@r.xtop.xls.rloss[i]"
 BITS = [f"B{bit}" for bit in range(5)]
 
 
@@ -83,7 +88,7 @@ Xlogic CLK RSTN CAL CMP {' '.join(f'B{bit}' for bit in range(5))} AMP_EN STM STS
 set num_threads=1
 * KLU takes a quarter off this run; the .noise decks keep the default solver
 option klu
-save v(done) v(err) v(iref) i(vdd) {' '.join(f'v({node})' for node in BITS)}
+save v(done) v(err) v(iref) v(stm) v(sts) v(xtop.ramp) i(vdd) {' '.join(f'v({node})' for node in BITS)}
 tran 2n {LOOP_END:g} 0 2n
 meas tran t_done when v(done)={env['vdd'] / 2} rise=1
 meas tran iref_max max v(iref) from=0 to=t_done
@@ -91,6 +96,13 @@ meas tran idd_amp avg i(vdd) from={LOOP_END - 2e-6:g} to={LOOP_END:g}
 meas tran done_end find v(done) at={LOOP_END - 0.1e-6:g}
 meas tran err_end find v(err) at={LOOP_END - 0.1e-6:g}
 {chr(10).join(f'meas tran b{bit}_end find v(b{bit}) at={LOOP_END - 0.1e-6:g}' for bit in range(5))}
+* ramp crossings, each searched from its own steering start
+meas tran mim_start when v(stm)={env['vdd'] / 2} rise=1
+meas tran mos_start when v(sts)={env['vdd'] / 2} rise=1
+meas tran mim_low when v(xtop.ramp)={LEVEL_LOW} rise=1 td=$&mim_start
+meas tran mim_high when v(xtop.ramp)={LEVEL_HIGH} rise=1 td=$&mim_start
+meas tran mos_low when v(xtop.ramp)={LEVEL_LOW} rise=1 td=$&mos_start
+meas tran mos_high when v(xtop.ramp)={LEVEL_HIGH} rise=1 td=$&mos_start
 .endc
 .end
 """
@@ -103,7 +115,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 op
-print @m.xtop.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+print {M1_CURRENT}
 ac lin 1401 1g 8g
 wrdata {out}/ac.txt v(mixg) v(rfin) v(emf)
 noise v(mixg) vemf lin 5 3.9g 4.1g
@@ -165,22 +177,57 @@ def run_loop(env, folder):
     link.unlink(missing_ok=True)
     link.symlink_to(image)
     text = ngspice(loop_deck(env), folder, "loop")
-    done = measured(text, "done_end") > env["vdd"] / 2
-    error = measured(text, "err_end") > env["vdd"] / 2
-    code = rfmeas.code_from_bits([measured(text, f"b{bit}_end") for bit in range(5)], env["vdd"])
-    figures = {"code": code, "cal_done": int(done and not error), "cal_err": int(error),
-               "idd_amp_ma": -measured(text, "idd_amp") * 1e3}
-    if done:
-        figures["iref_max_v"] = measured(text, "iref_max")
-        figures["t_done_us"] = measured(text, "t_done") * 1e6
-    return figures
+    return loop_figures(text, env["vdd"])
+
+
+def loop_figures(text, vdd):
+    """The loop must end in amplify mode with DONE high and ERR low: code 16
+    is both the error code and a likely best code, so a failed calibration
+    must not pass as a trimmed one."""
+    done = measured(text, "done_end") > vdd / 2
+    error = measured(text, "err_end") > vdd / 2
+    if not done or error:
+        raise BenchError(f"the calibration did not finish: DONE {int(done)}, ERR {int(error)}")
+    code = rfmeas.code_from_bits([measured(text, f"b{bit}_end") for bit in range(5)], vdd)
+    counts = {name: COUNTS_PER_SECOND * (measured(text, f"{name}_high") - measured(text, f"{name}_low"))
+              for name in ("mim", "mos")}
+    return {"code": code, "cal_done": 1, "idd_amp_ma": -measured(text, "idd_amp") * 1e3,
+            "iref_max_v": measured(text, "iref_max"), "t_done_us": measured(text, "t_done") * 1e6,
+            "n_mim": counts["mim"], "n_mos": counts["mos"],
+            "k_counts": code_before_rounding(counts["mim"], counts["mos"], package_constants())}
+
+
+def package_constants(path=PACKAGE):
+    text = Path(path).read_text()
+    constants = {}
+    for name in ("A32", "B32", "K32", "MU256", "STEP0"):
+        found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(-?\d+)\s*;", text)
+        if not found:
+            raise BenchError(f"{name} is not in {path}")
+        constants[name] = int(found[1])
+    return constants
+
+
+def code_before_rounding(count_mim, count_mos, constants):
+    """The logic keeps the largest k with
+    (32k - 16) W <= 256 (K32 - A32 Nmim - B32 Nmos), W = MU256 Nmim + STEP0,
+    that is round(k) of this k, taken here from counts that the clock has not
+    quantised."""
+    if count_mim <= 0 or count_mos <= 0:
+        raise BenchError("a ramp count must be positive")
+    step = constants["MU256"] * count_mim + constants["STEP0"]
+    if step <= 0:
+        raise BenchError(f"step weight {step:.6g} at Nmim {count_mim:.6g}: not positive")
+    return 8 * (constants["K32"] - constants["A32"] * count_mim - constants["B32"] * count_mos) / step
 
 
 def run_ac(env, folder, code):
     out = folder / "ac"
     out.mkdir(exist_ok=True)
     text = ngspice(ac_deck(env, code, out), folder, "ac")
-    current = re.findall(rf"(?im)^@m\.xtop\.xlna\.xm1\S*\[id\]\s*=\s*({NUMBER})", text)
+    # M1's current is read in Ls, outside the core, so that it stays readable
+    # when the core is an extracted netlist
+    current = re.findall(rf"(?im)^{re.escape(M1_CURRENT)}\s*=\s*({NUMBER})", text)
     if not current:
         raise MeasureError("M1's drain current is not in the log")
     table = rfmeas.read_table(out / "ac.txt")
@@ -195,7 +242,7 @@ def run_ac(env, folder, code):
     return {"f_peak_ghz": f_peak / 1e9, "gain_4g_db": rfmeas.value_at(freq, gain, CENTRE),
             "bw_3db_mhz": (high - low) / 1e6, "s11_4g_db": float(rfmeas.db20(gamma)),
             "nf_4g_db": rfmeas.value_at(rfmeas.column(noise, "frequency"), nf, CENTRE),
-            "id_m1_ua": float(current[-1]) * 1e6}
+            "id_m1_ua": abs(float(current[-1])) * 1e6}
 
 
 def run_sweep(env, folder):
@@ -225,8 +272,12 @@ def main():
     peaks = run_sweep(env, env["dir"])
     figures |= run_ac(env, env["dir"], figures["code"])
     best = rfmeas.best_code(peaks, CENTRE)
+    k_true = rfmeas.continuous_code(peaks, CENTRE)
+    steps = rfmeas.referred_steps(peaks, CENTRE)
     figures |= {"code_best": best, "code_err_lsb": abs(figures["code"] - best),
+                "k_true": k_true, "untracked_lsb": abs(k_true - figures["k_counts"]),
                 "step_pct": rfmeas.step_pct(peaks, figures["code"], CENTRE),
+                "step_min_pct": min(steps), "step_max_pct": max(steps),
                 "f_code0_ghz": peaks[0] / 1e9, "f_code31_ghz": peaks[31] / 1e9}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,70 +1,88 @@
 * ==============================================================================
-* bank.spice: 5-bit binary MIM bank with nfet switches
+* bank.spice: 5-bit binary MIM bank of identical slices
 * ==============================================================================
-* Every capacitor on OUT is the project's MIM unit (w = l = 2.53 um), and each
-* bank unit is its own instance so that the branches mismatch as drawn. An off
-* switch has its drain pulled to VDD, which keeps its junction reverse-biased
-* and smallest. The pull-up is kept short because its poly-to-substrate
-* capacitance on the drain shrinks the step, so an on branch draws 60 uA.
+* Every capacitor on OUT is the project's MIM unit (w = l = 2.65 um). Bit k
+* switches 2^k identical slices, each its own instance so that they mismatch
+* as drawn, and no part is shared between slices, so every code step is one
+* slice's worth at every code.
+
+* ---- one slice ---------------------------------------------------------------
+* An off slice holds D at VDD, which keeps its switch junction reverse-biased
+* and smallest, and an on slice draws no current through its pull-up. The
+* pull-up is a long pfet: at L = 0.15 um its 7.5 kohm sat near the 2.5 kohm
+* of D's capacitance at 4 GHz and loaded OUT with 13 kohm per off slice.
+.subckt bank_slice OUT BIT VDD VSS
+XC    OUT  D    sky130_fd_pr__cap_mim_m3_1  w=2.65  l=2.65                 $ 15.7 fF unit
+XS    D    BIT  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=2.5   nf=2
++     ad=0.3625 as=0.725  pd=3.08   ps=6.16                                 $ Q near 8 on, small drain off
+XP    D    BIT  VDD  VDD  sky130_fd_pr__pfet_01v8  l=1     w=0.42  nf=1
++     ad=0.1218 as=0.1218 pd=1.42   ps=1.42                                 $ pull-up, on with the bit low
+.ends bank_slice
+
 .subckt bank OUT B0 B1 B2 B3 B4 VDD VSS
 
-* ---- bit 0: 1 unit -----------------------------------------------------------
-Xunit0_0  OUT  D0  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-XS0       D0   B0  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=1.8  nf=2
-+         ad=0.261  as=0.522  pd=2.38  ps=4.76   $ branch Q near 7.5 at 4 GHz
-XR0       VDD  D0  VSS  sky130_fd_pr__res_high_po_0p35  l=31.3          $ 30 kohm pull-up
+* ---- bit 0: 1 slice ----------------------------------------------------------
+X0_0  OUT  B0  VDD  VSS  bank_slice
 
-* ---- bit 1: 2 units ----------------------------------------------------------
-Xunit1_0  OUT  D1  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit1_1  OUT  D1  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-XS1       D1   B1  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=3.6  nf=2
-+         ad=0.522  as=1.044  pd=4.18  ps=8.36   $ branch Q near 7.5 at 4 GHz
-XR1       VDD  D1  VSS  sky130_fd_pr__res_high_po_0p35  l=31.3          $ 30 kohm pull-up
+* ---- bit 1: 2 slices ---------------------------------------------------------
+X1_0  OUT  B1  VDD  VSS  bank_slice
+X1_1  OUT  B1  VDD  VSS  bank_slice
 
-* ---- bit 2: 4 units ----------------------------------------------------------
-Xunit2_0  OUT  D2  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit2_1  OUT  D2  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit2_2  OUT  D2  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit2_3  OUT  D2  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-XS2       D2   B2  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=7.2  nf=4
-+         ad=1.044  as=1.566  pd=8.36  ps=12.54   $ branch Q near 7.5 at 4 GHz
-XR2       VDD  D2  VSS  sky130_fd_pr__res_high_po_0p35  l=31.3          $ 30 kohm pull-up
+* ---- bit 2: 4 slices ---------------------------------------------------------
+X2_0  OUT  B2  VDD  VSS  bank_slice
+X2_1  OUT  B2  VDD  VSS  bank_slice
+X2_2  OUT  B2  VDD  VSS  bank_slice
+X2_3  OUT  B2  VDD  VSS  bank_slice
 
-* ---- bit 3: 8 units ----------------------------------------------------------
-Xunit3_0  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_1  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_2  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_3  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_4  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_5  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_6  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit3_7  OUT  D3  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-XS3       D3   B3  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=14.4  nf=8
-+         ad=2.088  as=2.61  pd=16.72  ps=20.9   $ branch Q near 7.5 at 4 GHz
-XR3       VDD  D3  VSS  sky130_fd_pr__res_high_po_0p35  l=31.3          $ 30 kohm pull-up
+* ---- bit 3: 8 slices ---------------------------------------------------------
+X3_0  OUT  B3  VDD  VSS  bank_slice
+X3_1  OUT  B3  VDD  VSS  bank_slice
+X3_2  OUT  B3  VDD  VSS  bank_slice
+X3_3  OUT  B3  VDD  VSS  bank_slice
+X3_4  OUT  B3  VDD  VSS  bank_slice
+X3_5  OUT  B3  VDD  VSS  bank_slice
+X3_6  OUT  B3  VDD  VSS  bank_slice
+X3_7  OUT  B3  VDD  VSS  bank_slice
 
-* ---- bit 4: 16 units ---------------------------------------------------------
-Xunit4_0  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_1  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_2  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_3  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_4  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_5  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_6  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_7  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_8  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_9  OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_10 OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_11 OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_12 OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_13 OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_14 OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-Xunit4_15 OUT  D4  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53
-XS4       D4   B4  VSS  VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=28.8  nf=16
-+         ad=4.176  as=4.698  pd=33.44  ps=37.62   $ branch Q near 7.5 at 4 GHz
-XR4       VDD  D4  VSS  sky130_fd_pr__res_high_po_0p35  l=31.3          $ 30 kohm pull-up
+* ---- bit 4: 16 slices --------------------------------------------------------
+X4_0  OUT  B4  VDD  VSS  bank_slice
+X4_1  OUT  B4  VDD  VSS  bank_slice
+X4_2  OUT  B4  VDD  VSS  bank_slice
+X4_3  OUT  B4  VDD  VSS  bank_slice
+X4_4  OUT  B4  VDD  VSS  bank_slice
+X4_5  OUT  B4  VDD  VSS  bank_slice
+X4_6  OUT  B4  VDD  VSS  bank_slice
+X4_7  OUT  B4  VDD  VSS  bank_slice
+X4_8  OUT  B4  VDD  VSS  bank_slice
+X4_9  OUT  B4  VDD  VSS  bank_slice
+X4_10 OUT  B4  VDD  VSS  bank_slice
+X4_11 OUT  B4  VDD  VSS  bank_slice
+X4_12 OUT  B4  VDD  VSS  bank_slice
+X4_13 OUT  B4  VDD  VSS  bank_slice
+X4_14 OUT  B4  VDD  VSS  bank_slice
+X4_15 OUT  B4  VDD  VSS  bank_slice
+
+* ---- bit-line decoupling ------------------------------------------------------
+* Each off slice's drain swings with OUT and couples into its bit line through
+* the switch's overlap, and the line's buffer has a few hundred ohms, so a line
+* with 16 slices rose 16 times as much as bit 0's and the carry steps came out
+* large. A gate capacitor to VDD on each line, 50 fF per slice, holds the lines
+* alike.
+XG0   VDD  B0   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=2   nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XG1   VDD  B1   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=4   nf=2
++     ad=0.58   as=1.16   pd=4.58   ps=9.16
+XG2   VDD  B2   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=8   nf=4
++     ad=1.16   as=1.74   pd=9.16   ps=13.74
+XG3   VDD  B3   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=16  nf=8
++     ad=2.32   as=2.9    pd=18.32  ps=22.9
+XG4   VDD  B4   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=32  nf=16
++     ad=4.64   as=5.22   pd=36.64  ps=41.22
 
 * ---- fixed part --------------------------------------------------------------
-Xfixed    OUT  VSS  sky130_fd_pr__cap_mim_m3_1  w=2.53  l=2.53  mult=31  m=31  $ code 16 on 4.0 GHz
+* On the extracted core 24 units put code 13 on 4.0 GHz at typical, code 0
+* 2.9% above 4.12 GHz at the cap-high corners and code 31 1.5% under 3.88 GHz
+* at ff_cold; one unit moves both ends by about 0.7%.
+Xfixed OUT  VSS  sky130_fd_pr__cap_mim_m3_1  w=2.65  l=2.65  mult=24  m=24
 
 .ends bank

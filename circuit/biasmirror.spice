@@ -17,8 +17,8 @@ XN1   PG   IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=1     w=22   nf=11
 * ---- second ratio ------------------------------------------------------------
 XP0   PG   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=12   nf=6
 +     ad=1.74   as=2.32   pd=13.74  ps=18.32                  $ 6 fingers
-XP1   PS   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=236  nf=118
-+     ad=34.22  as=34.8   pd=270.2  ps=274.8                  $ 118 fingers, 216 uA
+XP1   PS   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=256  nf=128
++     ad=37.12  as=37.7   pd=293.12 ps=297.7                  $ 128 fingers, 235 uA
 XPEN  VB   ENB  PS   VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4    nf=2
 +     ad=0.58   as=1.16   pd=4.58   ps=9.16                   $ output switch
 

@@ -1,61 +1,57 @@
 * ==============================================================================
-* comparator.spice: ramp comparator, OTA with gain stage and inverter
+* comparator.spice: ramp comparator, OTA and inverter
 * ==============================================================================
-* The gain stage copies the OTA load at half size and sinks half the load's
-* current, so it trips where the OTA balances and the static offset stays well
-* under a millivolt at both levels. The clamp on Y sets where Y waits before a
-* crossing: without it Y sits on the tail, which follows the input level, and
-* the delay at 0.9 V was 4.8 ns longer than at 1.3 V at ss_cold.
+* The tail, its reference diode and the inverter's sink are one stacked unit
+* each: a long bottom device under a wide top device on the same gate. A single
+* nfet of L = 2 to 8 um changed its current by 2.3 to 5.5% between the tail
+* voltages of the two levels, which moved the delay by over 1 ns; the stack
+* changes it by 0.7 to 1%.
+*
+* The inverter's pull-down is limited to half a unit, and its pfet is half a
+* load device, so it trips within 40 mV of the OTA's balance at every corner.
+* A plain inverter tripped 0.2 V below the balance at ff_hot and took 80 ns.
 .subckt comparator INP INN OUT EN VDD VSS
 
 * ---- enable ------------------------------------------------------------------
 XMenn  ENB   EN    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMenp  ENB   EN    VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* ---- bias --------------------------------------------------------------------
-XMsw   RTOP  ENB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ cuts the resistor branch when off
-XRb    RTOP  BIAS  VSS       sky130_fd_pr__res_high_po_0p35 l=330                                          $ 330 kohm, 3.4 uA at tt
-XMd    BIAS  BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long, for output resistance
+* ---- reference diode, one unit -----------------------------------------------
+XMsw   RTOP  ENB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ cuts the resistor when off
+XRb    RTOP  BIAS  VSS       sky130_fd_pr__res_high_po_0p35 l=330                                          $ 3.4 uA at tt
+XMdt   BIAS  BIAS  DSTK VSS  sky130_fd_pr__nfet_01v8     w=64   l=1    ad=18.56 as=18.56 pd=128.6 ps=128.6
+XMdb   DSTK  BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMoff  BIAS  ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds the tail off
 
-* ---- tail, twice the diode ---------------------------------------------------
-XMt1   TAIL  BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMt2   TAIL  BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* ---- tail, two units ---------------------------------------------------------
+XMt1t  TAIL  BIAS  TSTK1 VSS sky130_fd_pr__nfet_01v8     w=64   l=1    ad=18.56 as=18.56 pd=128.6 ps=128.6
+XMt1b  TSTK1 BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMt2t  TAIL  BIAS  TSTK2 VSS sky130_fd_pr__nfet_01v8     w=64   l=1    ad=18.56 as=18.56 pd=128.6 ps=128.6
+XMt2b  TSTK2 BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ---- input pair --------------------------------------------------------------
-* Weak inversion: at ss_cold the tail keeps 0.18 V at 0.9 V, and the pair
-* keeps 0.46 V across it at 1.3 V.
-XM1    X     INP   TAIL VSS  sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XM2    Y     INN   TAIL VSS  sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+* INP drives the output side, so Y falls at the crossing and waits near VDD
+* before it, whatever the level. The tail sits at 0.20 V at 0.9 V (ss_cold)
+* and at 0.62 V at 1.3 V (ff_hot).
+XM1    Y     INP   TAIL VSS  sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM2    X     INN   TAIL VSS  sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ---- load --------------------------------------------------------------------
-* Low-threshold pfets: the standard pfet needs about 1.3 V at 3 uA at ss_cold,
-* which would push the pair into triode at 1.3 V.
-XM3    X     X     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XM4    Y     X     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* L = 0.75 um sets the gain: at 1 um the output pole made the delays at the
+* two levels differ by 1.8 ns at ss_cold, at 0.5 um OUT took 27 ns to rise at
+* ff_hot.
+XM3    X     X     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XM4    Y     X     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* ---- clamp -------------------------------------------------------------------
-XMc    VDD   VDD   Y    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=2    ad=0.244 as=0.244 pd=2.26  ps=2.26  $ Y waits at 0.71 V to 0.94 V by corner
-
-* ---- gain stage, half the load -----------------------------------------------
-XM5    Z     Y     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM6    Z     BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half the diode
-
-* ---- output inverter ---------------------------------------------------------
-XM7    OUT   Z     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-XM8    OUT   Z     VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* ---- inverter ----------------------------------------------------------------
+XM5    OUT   Y     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.75 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half a load device
+XM6    OUT   Y     NSK  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XM7t   NSK   BIAS  NSTK VSS  sky130_fd_pr__nfet_01v8     w=32   l=1    ad=9.28  as=9.28  pd=64.58 ps=64.58  $ half a unit
+XM7b   NSTK  BIAS  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- park when off, OUT low --------------------------------------------------
 XMpx   X     EN    VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMpy   Y     EN    VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMpz   Z     ENDL  VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-
-* Z is let go about 0.2 us after EN rises: the tail and the sink start up
-* together while Y is still near VDD, and the sink alone would pull Z down,
-* a false rise of OUT.
-XMdn   ENDL  ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMdp1  ENDL  ENB   DLY  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak pull-up, slow rise
-XMdp2  DLY   ENB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMdc   VSS   ENDL  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=5    ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.19 pF gate load
+XMpo   OUT   ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends comparator

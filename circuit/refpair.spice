@@ -5,7 +5,7 @@
 
 * ---- MIM reference -------------------------------------------------------------
 * The bank's unit cell, so that the reference moves with the bank's own step.
-XCmim  TMIM VSS sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 mult=697 m=697  $ 697 units of 14.35 fF, 10.0 pF
+XCmim  TMIM VSS sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65 mult=638 m=638  $ 638 units of 15.68 fF, 10.0 pF
 
 * ---- MOS-gate reference --------------------------------------------------------
 * 13 gates of 10 um by 10 um, 0.76 pF each in inversion, 9.9 pF in all. The long

@@ -12,13 +12,12 @@ XLs     S     VSS   coils  l=0.34n               $ real part of Zin, gm Ls / Cgs
 XLd     VDD   OUT   coils  l=2n                  $ tank, 0.79 pF at 4.0 GHz
 
 * ---- amplifier and tank -----------------------------------------------------------
-Xlna    GX S OUT VB VDD VSS                        lna
-Xbank   OUT B0 B1 B2 B3 B4 VDD VSS                 bank
+Xcore   GX S OUT VB TMIM TMOS B0 B1 B2 B3 B4 VDD VSS core
 Xbias   DUMP VB AMP_EN VDD VSS                     biasmirror
 
 * ---- calibration ------------------------------------------------------------------
-Xref    TMIM TMOS VSS                              refpair
-Xtimer  IREF TMIM TMOS RAMP VL VH VREF DUMP STM STS RST SELS REFH VDD VSS timer
+* AMP_EN, the bias mirror's enable, also holds the timer on its dump and resets
+Xtimer  IREF TMIM TMOS RAMP VL VH VREF DUMP STM STS RST SELS REFH AMP_EN VDD VSS timer
 Xcmp    RAMP VREF CMP CMPEN VDD VSS                comparator
 
 * ---- wire loads -----------------------------------------------------------------

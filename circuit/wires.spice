@@ -8,7 +8,7 @@
 Crfin  RFIN  VSS  30f     $ pad ring to Lg
 Cgx    GX    VSS  8f      $ Lg to the core edge
 Cs     S     VSS  8f      $ M1 source to Ls
-Cout   OUT   VSS  40f     $ bank array and Ld feed, 5% of the tank
+Cout   OUT   VSS  10f     $ core edge to Ld and the mixer tap; the core's own is extracted
 * timer
 Ciref  IREF  VSS  20f     $ pin to steering switches
 Ctmim  TMIM  VSS  15f

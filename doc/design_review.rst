@@ -45,9 +45,10 @@ run that is made once the corners are closed.
      - A floor search with integer constants can land two codes off.
      - serious
      - Round to nearest: (32k - 16) Nmim + A32 Nmim + B32 Nmos <= K32 with
-       five fractional bits.
-     - Icarus tests at k* = n + 0.4 and n + 0.6 at both ends of the range;
-       rows cal_code, cal_code_mismatch.
+       five fractional bits (since section 3, with the step's own MIM
+       share MU256).
+     - Icarus tests at k* = n + 0.4 and n + 0.6 at both ends of the range,
+       at k* = 0.5 and past 31.5; rows cal_code, cal_code_mismatch.
    * - DR-4
      - A reference or fixed MIM of another cell size mis-tracks the bank by
        about 1 LSB, and the step leaves 0.6 to 1.0% at cap high.
@@ -126,3 +127,189 @@ run that is made once the corners are closed.
        a cap-high run, so the input loop's MIM (Cdc) is in it.
      - Row bank_step at every corner; ``make constants`` reports the MIM
        share of the peak's slope.
+
+2. Findings on the first circuit
+================================
+
+The first circuit (every block as schematic transistors, the loop closed at
+typical, five corners and 20 samples in CI) was reviewed by reading its
+netlists, benches, logic and tests, and by block runs in a copy of the
+project. The plan was changed where a fix needed it, and the changed plan was
+read once more (R3-10 to R3-12). The table below names the row or test that
+now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-1
+     - cal_code is 2 LSB off at ff_cold. At L = 0.15 um the cascode's gds
+       grows 3.7 times at ff, so OUT sees more of M1's drain: 20 of the
+       22 fF that the tank moves between ss_hot and ff_cold at one code,
+       which neither reference sees.
+     - serious
+     - M2 at L = 0.25 um, width resized; constants refitted from the
+       typical block runs.
+     - Rows cal_code and cal_code_mismatch; ``trim`` prints ``k_true`` (the
+       continuous best code from its sweep), ``k_counts`` (the code that
+       the ramp times give before rounding) and the project row
+       untracked_lsb, their difference.
+   * - R3-2
+     - The bank is not binary: every branch had the same pull-up, so the
+       small branches carried more fixed capacitance per unit, and the
+       carries into bits 3 and 4 were 16 and 18% above the mean step.
+     - serious
+     - Bit k is 2^k identical slices, each a unit with its own switch and
+       pull-up.
+     - Project rows step_min and step_max (the least and greatest of the
+       31 steps, referred to the 4.0 GHz tank) at every corner; rows
+       bank_step and core_step.
+   * - R3-3
+     - Interleaving the bank among the reference units would run about
+       1 mm of OUT and D strap (100 to 150 fF) and spend the tuning range;
+       bottom plates and a scattered Cdc would load D and M1's gate.
+     - serious
+     - Bank and fixed units in one compact array with a short OUT strap,
+       the reference beside it, a dummy ring, bottom plates on D or VSS,
+       Cdc with a shared plate, no OUT wiring beside G, GX or S.
+     - ``signoff/core.toml`` (DRC, LVS, extraction, core_step); every trim
+       row on the extracted core; project row out_wiring on the extracted
+       OUT wiring; ``f_code0_ghz`` at the cap-high corners.
+   * - R3-4
+     - The comparator added a gain stage, a clamp and a delayed enable to
+       the five-transistor OTA and inverter that the specification names.
+     - serious
+     - OTA and inverter only, with bias, enable and park devices. The
+       inverter's pull-down runs through a bias sink (half a tail unit), so
+       its trip follows the OTA's balance level at every corner (section 3).
+     - ``comparator`` bench at both levels at every corner (rows
+       cmp_offset_diff, cmp_delay_diff, cmp_current, cmp_trip_margin);
+       cal_code.
+   * - R3-5
+     - The bias mirror's enable reached only the mirror, so a logic fault
+       that drives STM in amplify mode would steer IREF off the mirror.
+     - minor
+     - The enable also holds the steering on the dump and both references
+       in reset (timer port HOLD, tied to AMP_EN).
+     - ``timer`` bench, amplify-mode case with STM and STS driven high and
+       RST low (project rows on the held references and the dump).
+   * - R3-6
+     - The stability row read the edge of its sweep (least mu at 0.1 GHz,
+       where both DC-blocked ports reflect) and a two-port test cannot see
+       an internal loop.
+     - serious
+     - ``stab`` runs codes 0, 16 and 31, prints where the least mu lies and
+       the least mu where the gain exceeds 1, and kicks OUT in a transient
+       with the real mixer load.
+     - Row stability; project rows on in-band mu at each code and on the
+       kick's decay.
+   * - R3-7
+     - The bench mixer's tail sat in triode, so each pair device carried
+       0.1 to 0.27 mA instead of 0.5 mA and the load was taken at the wrong
+       bias.
+     - minor
+     - The tail stays saturated at every corner.
+     - ``rf`` prints the pair's current at every corner.
+   * - R3-8
+     - The trim bench took the code at the end of the run whatever DONE and
+       ERR said; code 16 is both the error code and the typical best code,
+       so a loop in ERR passed every row at tt.
+     - serious
+     - The trim bench exits non-zero unless DONE is high and ERR low.
+     - ``tests/test_trim.py``: a loop log that ends in ERR, and one without
+       DONE, must fail.
+   * - R3-9
+     - Block runs ran without the configuration's simulator options; the
+       README quoted superseded constants; the testbench's case parser took
+       "1.4x" and "400.9"; k* = 0.5, the top clamp and resets while counting
+       or in the search were not cases; a cosim test named "counts" timed
+       the stand-in.
+     - minor
+     - Block runs take ``[spice]`` options; README figures from the
+       package; a strict parser that also refuses a hold with no fault;
+       the missing cases; the cosim test renamed for what it checks.
+     - ``tests/cases/logic_cases.txt`` (half_to_1, clamp_31, clamp_31_far,
+       reset_counting, reset_mos_ramp, reset_in_search);
+       ``tests/test_logic.py`` garbled lines.
+   * - R3-10
+     - Slices that copy the old bit 0 (30 kohm poly pull-up) put every step
+       6 to 9% under the mean, under 0.6% at cap low, and draw 51 uA each
+       when on.
+     - serious
+     - Each slice's pull-up is a minimum pfet gated by its bit; the unit is
+       sized so that every step stays within 0.6 to 1.0% at every corner.
+     - Rows bank_step, core_step, step_min, step_max; ``f_code0_ghz`` at
+       the cap-high corners.
+   * - R3-11
+     - The code-error budget used typical conversions; in the cap-low
+       corner's own LSB (9.95 fF) it reaches 1.0 to 1.2 LSB.
+     - serious
+     - Budget restated at cap low, with the untracked spread held to
+       0.30 LSB.
+     - cal_code at every corner and in 20 samples; project row
+       untracked_lsb; ``k_true`` beside the code.
+   * - R3-12
+     - With the OTA and an inverter alone, the OTA's output cannot fall
+       below its tail (about 0.8 V at VH at ff_hot) while a small inverter
+       trips near 0.85 to 0.9 V: the VH crossing is lost.
+     - serious
+     - The inverter's pfet is lvt and matched to the mirror load, its nfet
+       sized to trip near the OTA's balance level.
+     - ``comparator`` bench at both levels at every corner and at the
+       crossings (project row cmp_trip_margin); loop_done at every corner.
+
+3. Findings while closing the corners
+=====================================
+
+The cases below were met while the repairs of section 2 were made and the
+corners were closed. Each has a design note under ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C-1
+     - Each bank step is the unit less about 1.7 fF (the off slice's drains
+       in series with the unit, the on switch's resistance) that does not
+       follow the MIM corner, so the step moves as 1 + mu m with mu near
+       1.1, not as 1 + m. With every constant exact that alone left
+       -0.63 LSB at ss_hot and -0.52 LSB at ff_cold.
+     - serious
+     - The search divides by 1 + mu m: (32k - 16) W <= 256 (K32 - A32 Nmim
+       - B32 Nmos) with W = MU256 Nmim + STEP0; mu from the typical block
+       runs, a and b taken over the typical step.
+     - Icarus cases far from typical at both ends of the code range (fail
+       with mu ignored); rows cal_code, cal_code_mismatch, untracked_lsb.
+   * - C-2
+     - A minimum pfet pull-up (7.5 kohm) on each slice's drain loaded OUT
+       with 13 kohm per off slice, 0.43 kohm at code 0.
+     - serious
+     - A long pfet (0.42/1 um) as the pull-up.
+     - Rows gain_4g and bw_3db at every corner; ``rf`` at code 0.
+   * - C-3
+     - The off slices' drains couple into their bit lines through the
+       switch overlap, and a bit line with 16 slices rose 16 times as much
+       as bit 0's behind its buffer: the 15 to 16 carry came out 9% above
+       the other steps.
+     - minor
+     - A gate capacitor to VDD on each bit line, 50 fF per slice.
+     - Rows step_min and step_max.
+   * - C-4
+     - A plain inverter behind the OTA trips 0.2 V below the OTA's balance
+       level at ff_hot (balance moves from 0.99 V at ss_cold to 1.50 V at
+       ff_hot): 6.5 mV of offset and 80 ns of delay.
+     - serious
+     - The inverter's nfet pulls down through a sink that copies half a
+       tail unit, so the trip follows the balance level.
+     - Rows cmp_delay, cmp_trip_margin, cmp_offset_diff at every corner
+       and at the crossings (``doc/notes/corner-crossings.md``).

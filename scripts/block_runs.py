@@ -3,26 +3,32 @@
 # ==============================================================================
 """Writes the JSON that gen_constants.py turns into the logic's package.
 
-All runs are at typical (tt, 25 C, 1.8 V) on the schematic, through the same
-decks as the trim bench:
-  1. one MIM unit cell at nominal and at the kit's cap-high corner: 1 + m;
-  2. the gain peak at every code, nominal and cap high (the mean of the
-     kit's two resistor corners paired with it). With y = 1/f_peak^2,
-     y(k) = alpha (C_rest + k C_lsb) nominal; cap high adds
-     alpha m (C_mim_fixed + k C_lsb), so two straight-line fits give
-     k0 (the code for 4.0 GHz), and a = C_mim_fixed / C_lsb;
+All runs are at typical process, 25 C and 1.8 V, with the cells as sign-off
+simulates them (the drawn core extracted), through the same decks as the
+trim bench:
+  1. one MIM unit cell at nominal and at the kit's cap-high corner, a check
+     on 1 + m, which is taken from the MIM reference's counts (3);
+  2. the gain peak at every code, nominal and at both MIM corners (each the
+     mean of the kit's two resistor corners paired with it), and at code 16
+     with a known capacitor added on OUT. With y = 1/f_peak^2 and the step
+     C_lsb (1 + mu m) (its switch and pull-up loss does not follow the MIM),
+     y(k) = alpha (C_rest + k C_lsb) nominal, and a MIM corner adds
+     alpha m (C_mim_fixed + k mu C_lsb), so line fits give k0 (the code for
+     4.0 GHz), a = C_mim_fixed / C_lsb and mu, and the probe gives alpha,
+     so C_lsb;
   3. the ramps on both references, timed between 0.9 V and 1.3 V and counted
-     on both edges of 50 MHz: nmim0 and nmos0;
+     on both edges of 50 MHz: nmim0 and nmos0, and the MIM reference's at
+     both MIM corners: 1 + m;
   4. the operating point's MOS gate capacitance on OUT (M2's gate-drain
      capacitance and the mixer's gate through its 0.5 pF coupling
-     capacitor): b = C_mos / C_lsb.
+     capacitor), on the schematic core: b = C_mos / C_lsb.
 """
 
 import json
 import os
 import re
-import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -33,9 +39,9 @@ import rfmeas  # noqa: E402
 import trim  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-LEAVES = ["lna", "bank", "coils", "refpair", "timer", "comparator", "biasmirror", "wires"]
+CONFIG = ROOT / "signoff/toplark.toml"
+EXTRACTED = ROOT / "build/extracted"
 CLOCK_HZ = 50e6
-UNIT_UM = 2.53
 
 
 def section(path, name):
@@ -55,24 +61,61 @@ def section(path, name):
 
 
 def header(folder, cap):
-    """cap is nominal, or high_reshigh or high_reslow: the kit pairs a
-    capacitor corner with a resistor corner."""
+    """cap is nominal, or SIDE_resRES (high_reshigh, low_reslow, ...): the
+    kit pairs a capacitor corner with a resistor corner."""
     lines = list(section(KIT / "sky130.lib.spice", "tt"))
     if cap != "nominal":
-        res = cap.split("_res")[1]
-        lines = [line.replace("cap_nom", "cap_high").replace("res_nom", f"res_{res}")
-                 .replace("res_typical__cap_typical", f"res_{res}__cap_high") for line in lines]
+        side, res = cap.split("_res")
+        lines = [line.replace("cap_nom", f"cap_{side}").replace("res_nom", f"res_{res}")
+                 .replace("res_typical__cap_typical", f"res_{res}__cap_{side}") for line in lines]
         missing = [line for line in lines if line.startswith(".include") and not Path(line.split()[1]).is_file()]
         if missing:
             raise SystemExit(f"the kit has no file for {missing[0]}")
     path = folder / f"header_{cap}.spice"
-    path.write_text("\n".join(lines + [".option seed=1", ".temp 25", ".param vdd=1.8"]) + "\n")
+    options = configuration()["spice"].get("options", "")
+    path.write_text("\n".join(lines + [f".option seed=1 {options}", ".temp 25", ".param vdd=1.8"]) + "\n")
     return path
 
 
-def environment(folder, cap):
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / f"circuit/{cell}.spice").read_text() for cell in LEAVES))
+def configuration():
+    return tomllib.loads(CONFIG.read_text())
+
+
+def schematic(path):
+    """A schematic file with its relative includes written in place."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and not Path(words[1]).is_absolute():
+            lines.append(schematic(path.parent / words[1].strip("\"'")))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlists(extracted=True):
+    """The trim bench's cells as sign-off simulates them: a cell with a
+    layout as its extracted netlist (signoff extract), the others as drawn
+    in circuit/."""
+    config = configuration()
+    cells = {name: None for name in config["library"]["cells"]}
+    for entry in config.get("cell", []):
+        cells[entry["name"]] = entry.get("layout") if extracted else None
+    texts = []
+    for name, layout in cells.items():
+        if layout:
+            extracted = EXTRACTED / f"{name}.spice"
+            if not extracted.is_file():
+                raise SystemExit(f"{extracted} is missing: run make extract")
+            texts.append(extracted.read_text())
+        else:
+            texts.append(schematic(ROOT / f"circuit/{name}.spice"))
+    return "".join(texts)
+
+
+def environment(folder, cap, extracted=True):
+    netlist = folder / ("cells.spice" if extracted else "schematic.spice")
+    netlist.write_text(cell_netlists(extracted))
     return {"corner": f"tt cap {cap}", "header": header(folder, cap), "netlist": netlist, "dir": folder, "vdd": 1.8}
 
 
@@ -102,6 +145,61 @@ def line_fit(codes, values):
     return intercept, slope
 
 
+PROBE_F      = 20e-15              # about 1.5 steps
+PROBE_POINTS = 601
+PROBE_BAND   = (3.4e9, 4.6e9)
+
+
+def probe_deck(env, out, extra):
+    """AC at code 16 with an ideal capacitor added on OUT."""
+    probe = f"Cprobe OUT 0 {extra:g}\n" if extra else ""
+    return trim.common(env) + trim.static_controls(env, 16) + probe + f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+ac lin {PROBE_POINTS} {PROBE_BAND[0]:g} {PROBE_BAND[1]:g}
+wrdata {out} v(mixg)
+.endc
+.end
+"""
+
+
+def probe_peak(env, folder, extra):
+    out = folder / f"probe_{extra * 1e15:.0f}ff.txt"
+    trim.ngspice(probe_deck(env, out, extra), folder, f"probe_{extra * 1e15:.0f}ff")
+    table = rfmeas.read_table(out)
+    return rfmeas.peak(rfmeas.column(table, "frequency"), rfmeas.db20(2 * rfmeas.column(table, "v(mixg)")))[0]
+
+
+def tank_slope(env, folder):
+    """alpha: 1/f_peak^2 per farad on OUT, from a known probe capacitor."""
+    bare, loaded = (probe_peak(env, folder, extra) for extra in (0, PROBE_F))
+    return (loaded ** -2 - bare ** -2) / PROBE_F
+
+
+def tank_fit(peaks, spreads, alpha):
+    """With y = 1/f_peak^2 and the step Clsb0 (1 + mu m):
+      nominal       y(k) = alpha (C_rest + k Clsb0)                 = c0 + c1 k
+      cap corner    y(k) - nominal = alpha m (C_fix + k mu Clsb0)    = m (d0 + d1 k)
+    so a = C_fix/Clsb0 = d0/c1, mu = d1/c1, Clsb0 = c1/alpha. The tank bends a
+    little with m, so d0 and d1 are fitted over both MIM corners at once."""
+    codes = sorted(peaks["nominal"])
+    nominal = [1 / peaks["nominal"][code] ** 2 for code in codes]
+    c0, c1 = line_fit(codes, nominal)
+    rows, shifts = [], []
+    for side, m in spreads.items():
+        # the two resistor corners around each cap corner cancel the de-Q
+        # resistor's pull
+        for code, y in zip(codes, nominal):
+            shifted = (1 / peaks[f"{side}_reshigh"][code] ** 2 + 1 / peaks[f"{side}_reslow"][code] ** 2) / 2 - y
+            rows.append([m, m * code])
+            shifts.append(shifted)
+    (d0, d1), *_ = np.linalg.lstsq(np.array(rows), np.array(shifts), rcond=None)
+    return {"k0": (1 / trim.CENTRE ** 2 - c0) / c1, "a": d0 / c1, "mu": d1 / c1,
+            "step": c1 / alpha, "rest_lsb": c0 / c1}
+
+
 # ---- 3: the references ----------------------------------------------------------------------
 
 def ramp_deck(env, steer, select):
@@ -118,7 +216,7 @@ def ramp_deck(env, steer, select):
 .control
 set num_threads=1
 save v(xtop.ramp)
-tran 20n 17u 0 20n
+tran 20n 22u 0 20n
 meas tran t_low when v(xtop.ramp)=0.9 rise=1
 meas tran t_high when v(xtop.ramp)=1.3 rise=1
 .endc
@@ -134,7 +232,11 @@ def ramp_count(env, folder, steer, select):
 
 # ---- 4: MOS capacitance on OUT ---------------------------------------------------------------
 
-M2_CGD = "@m.xtop.xlna.xm2.msky130_fd_pr__nfet_01v8[cgd]"
+UNIT_UM = float(re.search(r"(?m)^XC\s+OUT\s+D\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)",
+                           (ROOT / "circuit/bank.spice").read_text())[1])
+# An extracted core renumbers its devices, so the MOS gate capacitance on OUT
+# is read from the schematic core, where the devices keep their names.
+M2_CGD = "@m.xtop.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[cgd]"
 MIXER_CGG = "@m.xmix.xmp.msky130_fd_pr__nfet_01v8[cgg]"
 COUPLING_F = 0.5e-12
 
@@ -174,38 +276,43 @@ def main(out):
     work = ROOT / "build/constants/runs"
     simulator_settings(work)
     figures = {}
-    peaks, units = {}, {}
-    for cap in ("nominal", "high_reshigh", "high_reslow"):
+    peaks, units, counts = {}, {}, {}
+    for cap in ("nominal", "high_reshigh", "high_reslow", "low_reshigh", "low_reslow"):
         folder = work / cap
         folder.mkdir(parents=True, exist_ok=True)
         env = environment(folder, cap)
         units[cap] = unit_capacitance(env, folder)
         peaks[cap] = trim.run_sweep(env, folder)
+        counts[cap] = ramp_count(env, folder, "STM", 0)
         if cap == "nominal":
-            figures["nmim0"] = ramp_count(env, folder, "STM", 0)
             figures["nmos0"] = ramp_count(env, folder, "STS", 1)
-            mos = mos_capacitance(env, folder)
-    codes = sorted(peaks["nominal"])
-    nominal = [1 / peaks["nominal"][code] ** 2 for code in codes]
-    # the two resistor corners around cap high cancel the de-Q resistor's pull
-    shifted = [(1 / peaks["high_reshigh"][code] ** 2 + 1 / peaks["high_reslow"][code] ** 2) / 2 - y
-               for code, y in zip(codes, nominal)]
-    c0, c1 = line_fit(codes, nominal)
-    d0, d1 = line_fit(codes, shifted)
-    m = units["high_reshigh"] / units["nominal"] - 1
-    where = "block_runs.py, tt 25 C 1.8 V schematic"
+            mos = mos_capacitance(environment(folder, cap, extracted=False), folder)
+            alpha = tank_slope(env, folder)
+    figures["nmim0"] = counts["nominal"]
+    # m as the logic reads it, Nmim/Nmim0 - 1: the reference's own wiring and
+    # switches dilute the unit cell's m by about 2%
+    spreads = {side: (counts[f"{side}_reshigh"] + counts[f"{side}_reslow"]) / 2 / counts["nominal"] - 1
+               for side in ("high", "low")}
+    tank = tank_fit(peaks, spreads, alpha)
+    drawn = [entry["name"] for entry in configuration().get("cell", []) if entry.get("layout")]
+    netlists = f"extracted {', '.join(drawn)}, other blocks schematic" if drawn else "schematic"
+    where = f"block_runs.py, tt 25 C 1.8 V, {netlists}"
+    step = f"the typical step ({tank['step'] * 1e15:.2f} fF)"
     values = {
         "nmim0": (figures["nmim0"], f"{where}: MIM reference ramp 0.9 to 1.3 V, both edges of 50 MHz"),
         "nmos0": (figures["nmos0"], f"{where}: MOS reference ramp 0.9 to 1.3 V, both edges of 50 MHz"),
-        "a": (d0 / d1, f"{where}: gain-peak shift at cap high against code, intercept over slope"),
-        "b": (mos / units["nominal"], f"{where}: MOS gate capacitance on OUT ({mos * 1e15:.2f} fF) over the unit cell"),
-        "k0": ((1 / trim.CENTRE ** 2 - c0) / c1, f"{where}: code of the 4.0 GHz peak, line fit of 1/f^2"),
+        "a": (tank["a"], f"{where}: fixed MIM on OUT over {step}, gain-peak shift at cap high and low"),
+        "b": (mos / tank["step"], f"{where}: MOS gate capacitance on OUT ({mos * 1e15:.2f} fF) over {step}"),
+        "mu": (tank["mu"], f"{where}: the step's share of the MIM corner, gain-peak shift at cap high and low"),
+        "k0": (tank["k0"], f"{where}: code of the 4.0 GHz peak, line fit of 1/f^2"),
     }
     figures = {key: {"value": round(value, 6), "source": source} for key, (value, source) in values.items()}
     figures["checks"] = {
-        "unit_ff": units["nominal"] * 1e15, "m_cap_high": m,
+        "unit_ff": units["nominal"] * 1e15, "m_cap_high": spreads["high"], "m_cap_low": spreads["low"],
+        "m_unit_cap_high": units["high_reshigh"] / units["nominal"] - 1, "step_ff": tank["step"] * 1e15,
+        "alpha_per_pf": alpha * 1e-12,
         "peak_code0_ghz": peaks["nominal"][0] / 1e9, "peak_code31_ghz": peaks["nominal"][31] / 1e9,
-        "rest_lsb": c0 / c1, "mim_tracking_share_of_slope": d1 / c1 / m,
+        "rest_lsb": tank["rest_lsb"],
     }
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(json.dumps(figures, indent=2) + "\n")

@@ -27,8 +27,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 def package_constants(text):
     constants = {}
-    for name in ("A32", "B32", "K32"):
-        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+    for name in ("A32", "B32", "K32", "MU256", "STEP0"):
+        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(-?\d+)\s*;", text)
         if not match:
             raise ValueError(f"{name} not found in the constants package")
         constants[name] = int(match.group(1))
@@ -36,10 +36,12 @@ def package_constants(text):
 
 
 def reference_code(count_mim, count_mos, constants):
+    """Largest k with (32k - 16) W <= 256 (K32 - A32 Nmim - B32 Nmos),
+    W = MU256 Nmim + STEP0, scanned from the top."""
+    step = constants["MU256"] * count_mim + constants["STEP0"]
+    right = 256 * (constants["K32"] - constants["A32"] * count_mim - constants["B32"] * count_mos)
     for k in range(31, -1, -1):
-        left = ((32 * k - 16) * count_mim + constants["A32"] * count_mim
-                + constants["B32"] * count_mos)
-        if left <= constants["K32"]:
+        if (32 * k - 16) * step <= right:
             return k
     return 0
 
@@ -100,7 +102,9 @@ def test_calibration_finishes(cosim_run):
     assert 20e-6 < figure(cosim_run, "cosim_done_time") < 29e-6
 
 
-def test_counts_match_stand_in(cosim_run):
+# The stand-in's own crossings: this checks the stand-in, not the logic. The
+# logic's counts are seen only through the code that they give, below.
+def test_stand_in_crossings(cosim_run):
     mim = (figure(cosim_run, "cosim_mim_stop") - figure(cosim_run, "cosim_mim_start")) / COUNT_SECONDS
     mos = (figure(cosim_run, "cosim_mos_stop") - figure(cosim_run, "cosim_mos_start")) / COUNT_SECONDS
     assert abs(mim - 364) < 2, f"MIM crossings {mim:.2f} counts apart"
@@ -124,19 +128,30 @@ def test_code_matches_arithmetic(cosim_run):
     assert code == expected
 
 
+# the plan's constants: a 28, b 3.8, mu 1.125, k0 16, Nmim0 = Nmos0 = 400
+PLAN = {"A32": 896, "B32": 122, "K32": 612000, "MU256": 288, "STEP0": -12800}
+
+
 def test_package_constants_parse():
-    text = "localparam int A32 = 896;\nlocalparam int B32 = 122;\nlocalparam int K32 = 611840;\n"
-    assert package_constants(text) == {"A32": 896, "B32": 122, "K32": 611840}
+    text = ("localparam int A32 = 896;\nlocalparam int B32 = 122;\nlocalparam int K32 = 612000;\n"
+            "localparam int MU256 = 288;\nlocalparam int STEP0 = -12800;\n")
+    assert package_constants(text) == PLAN
     with pytest.raises(ValueError):
         package_constants("localparam int A32 = 896;\n")
+    with pytest.raises(ValueError):
+        package_constants(text.replace("localparam int MU256 = 288;\n", ""))
 
 
 def test_reference_code_rounds():
-    constants = {"A32": 896, "B32": 122, "K32": 611840}
-    assert reference_code(400, 400, constants) == 16
-    assert reference_code(364, 440, constants) == 20
-    assert reference_code(400, 300, constants) == 17
-    assert reference_code(400, 560, constants) == 14
+    assert reference_code(400, 400, PLAN) == 16
+    assert reference_code(364, 440, PLAN) == 20     # k* 20.18
+    assert reference_code(400, 300, PLAN) == 17
+    assert reference_code(400, 560, PLAN) == 14
+    # the step as 1 + mu m: with it as 1 + m these give 25.33 and 8.67
+    assert reference_code(330, 400, PLAN) == 26     # k* 26.02
+    assert reference_code(480, 400, PLAN) == 8      # k* 8.49
+    assert reference_code(256, 256, PLAN) == 31
+    assert reference_code(640, 640, PLAN) == 0
 
 
 def test_read_figures_skips_garbled():

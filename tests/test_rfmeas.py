@@ -163,3 +163,135 @@ def test_no_peak_or_band_where_there_is_none():
         rfmeas.band_3db(narrow, rfmeas.db20(tank(narrow)))
     with pytest.raises(MeasureError):
         rfmeas.peak(freq[::-1], rfmeas.db20(tank(freq)))
+
+
+# ---- bank steps ------------------------------------------------------------------------
+
+# a bank of 32 codes on the tank above: C(k) = C0 + (k - K0) dC, so the peak
+# crosses F0 at K0 and every referred step is dC / (2 C0)
+K0, DC = 13.3, 0.0122e-12
+
+
+def bank_peaks(k0=K0, dc=DC):
+    return {code: 1 / (2 * math.pi * math.sqrt(L * (C + (code - k0) * dc))) for code in range(32)}
+
+
+def test_referred_step_is_the_capacitance_step():
+    steps = rfmeas.referred_steps(bank_peaks(), F0)
+    assert len(steps) == 31
+    for step in steps:
+        assert step == pytest.approx(100 * DC / (2 * C), rel=2e-4)
+    assert rfmeas.referred_step_pct(4.04e9, 4.0e9, 4.0e9) == pytest.approx(100 * 0.04 / 4.02 * (4 / 4.02) ** 2)
+
+
+def test_referred_step_wants_a_falling_peak():
+    with pytest.raises(MeasureError):
+        rfmeas.referred_step_pct(4.0e9, 4.04e9, 4.0e9)
+    with pytest.raises(MeasureError):
+        rfmeas.referred_step_pct(4.0e9, float("nan"), 4.0e9)
+    peaks = bank_peaks()
+    peaks[20], peaks[21] = peaks[21], peaks[20]
+    with pytest.raises(MeasureError):
+        rfmeas.referred_steps(peaks, F0)
+    del peaks[5]
+    with pytest.raises(MeasureError):
+        rfmeas.referred_steps(peaks, F0)
+
+
+def test_continuous_code_is_linear_in_capacitance():
+    assert rfmeas.continuous_code(bank_peaks(), F0) == pytest.approx(K0, abs=1e-9)
+    assert rfmeas.continuous_code(bank_peaks(k0=27.8), F0) == pytest.approx(27.8, abs=1e-9)
+    assert rfmeas.continuous_code(bank_peaks(k0=0), F0) == pytest.approx(0, abs=1e-9)
+    assert rfmeas.continuous_code(bank_peaks(k0=31), F0) == pytest.approx(31, abs=1e-9)
+
+
+def test_continuous_code_outside_the_range_or_unordered():
+    with pytest.raises(MeasureError):
+        rfmeas.continuous_code(bank_peaks(k0=-0.5), F0)
+    with pytest.raises(MeasureError):
+        rfmeas.continuous_code(bank_peaks(k0=31.5), F0)
+    peaks = bank_peaks()
+    peaks[3] = peaks[2] * 1.001
+    with pytest.raises(MeasureError):
+        rfmeas.continuous_code(peaks, F0)
+
+
+# ---- tank at a node ------------------------------------------------------------------------
+
+def test_tank_capacitance_takes_the_coil_out():
+    freq = np.array([3.9e9, 4.0e9])
+    omega = 2 * np.pi * freq
+    loss = 2 * np.pi * 4e9 * L / 10
+    v_node = 1 / (1j * omega * C + 1 / R + 1 / (loss + 1j * omega * L))
+    assert rfmeas.tank_capacitance(freq, v_node, L, loss) / C == pytest.approx([1, 1], rel=1e-9)
+    assert rfmeas.tank_capacitance(freq, v_node, 2 * L, loss)[1] / C < 0.6
+    with pytest.raises(MeasureError):
+        rfmeas.tank_capacitance(freq, np.array([0, 1]), L, loss)
+
+
+def test_node_capacitance_from_the_divider():
+    c_series, c_node = 14.6e-15, 1.7e-15
+    v_top = 1.0 + 0.2j
+    v_node = v_top * c_series / (c_series + c_node)
+    assert rfmeas.node_capacitance(4e9, c_series, v_top, v_node) / c_node == pytest.approx(1, rel=1e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.node_capacitance(4e9, c_series, v_top, 0)
+
+
+def test_series_junction_is_what_it_adds():
+    c_series, c_node, c_junction = 14.4, 2.5, 1.0
+    with_it = c_series * c_node / (c_series + c_node)
+    without = c_series * 1.5 / (c_series + 1.5)
+    assert rfmeas.series_junction(c_series, c_node, c_junction) == pytest.approx(with_it - without)
+    assert rfmeas.series_junction(c_series, c_node, c_junction) == pytest.approx(0.771687, rel=1e-5)
+    assert rfmeas.series_junction(c_series, c_node, 0) == 0
+    for bad in ((c_series, 1.0, 1.0), (0, c_node, c_junction), (c_series, c_node, -0.1)):
+        with pytest.raises(MeasureError):
+            rfmeas.series_junction(*bad)
+
+
+def test_mu_of_known_two_ports():
+    zero = np.zeros(1)
+    assert rfmeas.edwards_sinsky_mu(zero, zero, np.array([3.0]), np.array([0.5]))[0] == pytest.approx(2.0)
+    assert rfmeas.edwards_sinsky_mu(zero, np.array([1.0]), np.array([2.0]), zero)[0] == pytest.approx(0.5)
+    # a 3 dB matched attenuator: mu = (1 - 0) / (0 + 1/2)
+    half = np.array([1 / math.sqrt(2)])
+    assert rfmeas.edwards_sinsky_mu(zero, half, half, zero)[0] == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        rfmeas.edwards_sinsky_mu(zero, zero, zero, zero)
+
+
+def test_least_in_both_orders_and_under_a_mask():
+    freq = np.array([1.0, 2.0, 3.0, 4.0])
+    assert rfmeas.least(freq, np.array([1.2, 1.1, 1.5, 0.9])) == (0.9, 4.0)
+    assert rfmeas.least(freq, np.array([0.9, 1.5, 1.1, 1.2])) == (0.9, 1.0)
+    assert rfmeas.least(freq, np.array([0.9, 1.5, 1.1, 1.2]), np.array([0, 1, 1, 0])) == (1.1, 3.0)
+    with pytest.raises(MeasureError):
+        rfmeas.least(freq, np.array([0.9, 1.5, 1.1, 1.2]), np.zeros(4))
+
+
+def ringing(growth_ns, start=2e-9, freq=4e9, end=10e-9):
+    time = np.arange(0, end, 1e-12)
+    after = np.clip(time - start, 0, None)
+    values = 1.8 + np.where(time > start, 0.05 * np.exp(after / (growth_ns * 1e-9)) * np.sin(2 * np.pi * freq * after), 0)
+    return time, values
+
+
+def test_kick_decay_reads_the_envelope():
+    time, values = ringing(-0.5)
+    assert rfmeas.kick_decay(time, values, 1e-9) == pytest.approx(math.exp(-2), rel=2e-3)
+    time, values = ringing(-2.0)
+    assert rfmeas.kick_decay(time, values, 1e-9) == pytest.approx(math.exp(-0.5), rel=2e-3)
+    time, values = ringing(2.0)
+    assert rfmeas.kick_decay(time, values, 1e-9) == pytest.approx(math.exp(0.5), rel=2e-3)
+
+
+def test_kick_decay_needs_a_kick_and_a_long_record():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        rfmeas.kick_decay(time, np.full(time.size, 1.8), 1e-9)
+    time, values = ringing(-0.5, start=9e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.kick_decay(time, values, 1e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.kick_decay(time[::-1], values, 1e-9)

@@ -14,9 +14,11 @@ module calib_logic_tb;
   localparam int  CODE_DEFAULT  = 16;
   localparam int  WATCHDOG      = 1536;
   localparam real KSTAR_MATCH   = 0.03;
+  localparam real ROUND_SLACK   = 0.01;
 
   // faults handled here rather than in the comparator model
   localparam int  RESET_DURING  = 9;
+  localparam int  RESET_SEARCH  = 10;
 
   logic       clk  = 1'b0;
   logic       rstn;
@@ -65,21 +67,24 @@ module calib_logic_tb;
   // reference arithmetic
   // ---------------------------------------------------------------------------
 
+  // the step moves as 1 + mu m, the fixed MIM as 1 + m
   function automatic real kstar(input real count_mim, input real count_mos);
     real m;
     real s;
     m = count_mim / NMIM0 - 1.0;
     s = count_mos / NMOS0 - 1.0;
-    return (K0 - A * m - B * s) / (1.0 + m);
+    return (K0 - A * m - B * s) / (1.0 + MU * m);
   endfunction
 
-  // largest k that holds, scanned from the top rather than searched
+  // largest k that holds, scanned from the top rather than searched:
+  // (32k - 16) W <= 256 (K32 - A32 Nmim - B32 Nmos), W = MU256 Nmim + STEP0
   function automatic int reference_code(input int count_mim, input int count_mos);
-    longint left;
-    for (int k = 31; k >= 0; k--) begin
-      left = longint'(32 * k - 16) * count_mim + longint'(A32) * count_mim + longint'(B32) * count_mos;
-      if (left <= longint'(K32)) return k;
-    end
+    longint step;
+    longint right;
+    step  = longint'(MU256) * count_mim + longint'(STEP0);
+    right = 256 * (longint'(K32) - longint'(A32) * count_mim - longint'(B32) * count_mos);
+    for (int k = 31; k >= 0; k--)
+      if (longint'(32 * k - 16) * step <= right) return k;
     return 0;
   endfunction
 
@@ -160,6 +165,7 @@ module calib_logic_tb;
     int  failures_before;
     int  code_expected;
     int  clocks;
+    int  rounded;
     real achieved;
 
     failures_before = failures;
@@ -168,7 +174,7 @@ module calib_logic_tb;
 
     comparator.count_mim = count_mim;
     comparator.count_mos = count_mos;
-    comparator.fault     = (fault == RESET_DURING) ? comparator.NONE : fault;
+    comparator.fault     = (fault >= RESET_DURING) ? comparator.NONE : fault;
     comparator.fault_mim = fault_mim;
     comparator.fault_mos = fault_mos;
     comparator.hold_ns   = hold * CLOCK_NS;
@@ -186,9 +192,11 @@ module calib_logic_tb;
     repeat (4) @(posedge clk);
     #7.1 rstn = 1'b1;
 
-    // reset during the MIM ramp, then a full calibration
-    if (fault == RESET_DURING) begin
-      @(posedge stm);
+    // reset in a ramp or in the search, then a full calibration
+    if (fault >= RESET_DURING) begin
+      if (fault == RESET_SEARCH) @(posedge dut.search_start);
+      else if (fault_mos)        @(posedge sts);
+      else                       @(posedge stm);
       repeat (hold) @(posedge clk);
       #4.0 rstn = 1'b0;
       #1.0 check_reset_state(name);
@@ -243,9 +251,18 @@ module calib_logic_tb;
       end
     end
 
-    // rounding at n + 0.4 and n + 0.6
+    // rounding at n + 0.4 and n + 0.6, clamped to the code range
+    // The package's constants are fixed-point, so the logic's k* sits within
+    // ROUND_SLACK of the real one, and a k* placed on n + 0.5 may round
+    // either way; further off, the code must be the rounded k*.
     achieved = kstar(count_mim, count_mos);
-    if (target >= 0.0 && code_expected != $rtoi($floor(achieved + 0.5)))
+    rounded  = $rtoi($floor(achieved + 0.5));
+    if (rounded > 31) rounded = 31;
+    if (rounded < 0)  rounded = 0;
+    if (target >= 0.0 && code_expected != rounded
+        && !(achieved - $floor(achieved) > 0.5 - ROUND_SLACK
+             && achieved - $floor(achieved) < 0.5 + ROUND_SLACK
+             && (code_expected == rounded - 1 || code_expected == rounded + 1)))
       fail(name, $sformatf("arithmetic gives %0d for k* %.3f", code_expected, achieved));
 
     $display("%-4s %-17s cal %0d  Nmim %0d  Nmos %0d  k* %6.3f  code %2d  err %b  edges %0d+%0d %0d+%0d  watchdog %0d",
@@ -278,6 +295,28 @@ module calib_logic_tb;
   // cases from file
   // ---------------------------------------------------------------------------
 
+  // Plain unsigned decimals only: $sscanf alone takes "1.4x" as 1.4 and
+  // "400.9" as 400.
+  function automatic bit is_number(input string text, input bit fraction);
+    int digits;
+    int points;
+    digits = 0;
+    points = 0;
+    for (int index = 0; index < text.len(); index++) begin
+      if (text[index] >= "0" && text[index] <= "9") digits++;
+      else if (text[index] == "." && fraction)      points++;
+      else                                          return 1'b0;
+    end
+    return digits > 0 && points <= 1;
+  endfunction
+
+  // -1 for no whole number
+  function automatic int whole(input string text);
+    int value;
+    if (!is_number(text, 1'b0) || $sscanf(text, "%d", value) != 1) return -1;
+    return value;
+  endfunction
+
   initial begin
     string path;
     string line;
@@ -286,6 +325,10 @@ module calib_logic_tb;
     string nmim_text;
     string fault_text;
     string ramp_text;
+    string cal_text;
+    string nmos_text;
+    string hold_text;
+    string err_text;
     string extra;
     int    file;
     int    fields;
@@ -320,21 +363,28 @@ module calib_logic_tb;
       fields = $sscanf(line, "%s", name);
       if (fields < 1 || name.substr(0, 0) == "#") continue;
 
-      fields = $sscanf(line, "%s %d %s %s %d %s %s %d %d %s", name, cal_value, target_text,
-                       nmim_text, count_mos, fault_text, ramp_text, hold, err_expected, extra);
+      fields = $sscanf(line, "%s %s %s %s %s %s %s %s %s %s", name, cal_text, target_text,
+                       nmim_text, nmos_text, fault_text, ramp_text, hold_text, err_text, extra);
       if (fields != 9)
         $fatal(1, "%s:%0d: expected 9 fields, read %0d", path, line_number, fields);
 
+      cal_value    = whole(cal_text);
+      count_mos    = whole(nmos_text);
+      hold         = whole(hold_text);
+      err_expected = whole(err_text);
+      if (cal_value < 0 || count_mos < 0 || hold < 0 || err_expected < 0)
+        $fatal(1, "%s:%0d: cal, Nmos, hold and err must be whole numbers", path, line_number);
       if (target_text == "-") target = -1.0;
-      else if ($sscanf(target_text, "%f", target) != 1 || target < 0.0 || target > 31.0)
+      else if (!is_number(target_text, 1'b1) || $sscanf(target_text, "%f", target) != 1
+               || target > 33.0)
         $fatal(1, "%s:%0d: bad k* '%s'", path, line_number, target_text);
-      if (nmim_text == "-") count_mim = -1;
-      else if ($sscanf(nmim_text, "%d", count_mim) != 1)
+      count_mim = (nmim_text == "-") ? -1 : whole(nmim_text);
+      if (nmim_text != "-" && count_mim < 0)
         $fatal(1, "%s:%0d: bad Nmim '%s'", path, line_number, nmim_text);
       if ((target < 0.0) == (count_mim < 0))
         $fatal(1, "%s:%0d: give either k* or Nmim", path, line_number);
-      if (count_mos < 1 || (nmim_text != "-" && count_mim < 1) || hold < 0 || cal_value > 1
-          || cal_value < 0 || err_expected > 1 || err_expected < 0)
+      if (count_mos < 1 || (nmim_text != "-" && count_mim < 1) || cal_value > 1
+          || err_expected > 1)
         $fatal(1, "%s:%0d: value out of range", path, line_number);
 
       if      (fault_text == "none")         fault = comparator.NONE;
@@ -344,12 +394,17 @@ module calib_logic_tb;
       else if (fault_text == "early_rise")   fault = comparator.EARLY_RISE;
       else if (fault_text == "late")         fault = comparator.LATE;
       else if (fault_text == "reset_during") fault = RESET_DURING;
+      else if (fault_text == "reset_search") fault = RESET_SEARCH;
       else $fatal(1, "%s:%0d: unknown fault '%s'", path, line_number, fault_text);
+      if (fault == comparator.NONE && hold != 0)
+        $fatal(1, "%s:%0d: hold %0d with no fault", path, line_number, hold);
 
       if      (ramp_text == "mim")  {fault_mim, fault_mos} = 2'b10;
       else if (ramp_text == "mos")  {fault_mim, fault_mos} = 2'b01;
       else if (ramp_text == "both") {fault_mim, fault_mos} = 2'b11;
       else $fatal(1, "%s:%0d: unknown ramp '%s'", path, line_number, ramp_text);
+      if (fault == RESET_DURING && ramp_text == "both")
+        $fatal(1, "%s:%0d: a reset falls in one ramp, mim or mos", path, line_number);
 
       failures_before = failures;
       if (target >= 0.0) begin

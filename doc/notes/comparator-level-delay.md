@@ -17,3 +17,7 @@ corner, above the tail at 1.3 V and below the trip point, so Y starts the same
 distance from its trip at both levels. The clamp is off near balance and
 leaves the gain alone. The delay difference is now 0.23 ns to 0.42 ns at the
 five corners (comparator bench).
+
+The gain stage and the clamp were removed later, so that the comparator is a
+five-transistor OTA and an inverter only. Y now falls at the crossing and
+waits near VDD before it, whatever the level (comparator-inverter-trip.md).

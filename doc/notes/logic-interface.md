@@ -12,7 +12,7 @@ The RTL is split into one module a file, as listed below.
 
 | module | file | does |
 |---|---|---|
-| `calib_constants_pkg` | calib_constants_pkg.sv | search weights A32, B32, K32 (generated) |
+| `calib_constants_pkg` | calib_constants_pkg.sv | search weights A32, B32, K32, MU256, STEP0 (generated) |
 | `synchronizer` | synchronizer.sv | two-flop synchronizer with asynchronous reset |
 | `crossing_counter` | crossing_counter.sv | one clock edge's synchronizer, crossing detector and counter |
 | `code_search` | code_search.sv | shift-add weighting and 5-step rounding search |
@@ -68,19 +68,26 @@ window.
 ## 4. Constants
 
 `scripts/gen_constants.py IN.json OUT.sv` writes the package. IN.json holds
-five entries, each an object with `value` and `source`:
+six entries, each an object with `value` and `source`:
 
 ```json
-{"nmim0": {"value": 400,  "source": "..."},
- "nmos0": {"value": 400,  "source": "..."},
- "a":     {"value": 28.0, "source": "..."},
- "b":     {"value": 3.8,  "source": "..."},
- "k0":    {"value": 16.0, "source": "..."}}
+{"nmim0": {"value": 400,   "source": "..."},
+ "nmos0": {"value": 400,   "source": "..."},
+ "a":     {"value": 28.0,  "source": "..."},
+ "b":     {"value": 3.8,   "source": "..."},
+ "mu":    {"value": 1.125, "source": "..."},
+ "k0":    {"value": 16.0,  "source": "..."}}
 ```
 
-The generator rounds half up, A32 = 32a, B32 = 32b Nmim0/Nmos0 and
-K32 = 32(a + b + k0) Nmim0, and refuses a missing entry, a value that is not a
-finite number, typical counts outside the count window and k0 outside 0 to 31.
+The search keeps the largest k with
+(32k - 16) W <= 256 (K32 - A32 Nmim - B32 Nmos), W = MU256 Nmim + STEP0
+(logic-step-scaling.md). The generator rounds half up, A32 = 32a,
+B32 = 32b Nmim0/Nmos0, MU256 = 256 mu, K32 = 32 k0 Nmim0 + A32 Nmim0 +
+B32 Nmos0 and STEP0 = (256 - MU256) Nmim0. It refuses a missing entry, a
+value that is not a finite number, typical counts outside the count window,
+mu outside 0.5 to 2, k0 outside 0 to 31, and constants for which a register
+of `code_search` would overflow, or W would not stay positive, at counts
+256 to 640.
 `make constants` runs `scripts/block_runs.py` (typical block runs) into
 `build/constants/typical.json` and writes the package under `build/constants/`;
 `make package` copies it over the committed `rtl/calib_constants_pkg.sv`.
