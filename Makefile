@@ -64,7 +64,7 @@ crossings: logic layout
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner 2>&1 | head -1; \
-	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench-$$corner.log; \
+	  cat build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log > build/crossings/$$bench-$$corner.log; \
 	done; done
 
 package: constants

@@ -178,8 +178,8 @@ now covers each case.
        the reference beside it, a dummy ring, bottom plates on D or VSS,
        Cdc with a shared plate, no OUT wiring beside G, GX or S.
      - ``signoff/core.toml`` (DRC, LVS, extraction, core_step); every trim
-       row on the extracted core; project row out_wiring on the extracted
-       OUT wiring; ``f_code0_ghz`` at the cap-high corners.
+       row on the extracted core; project row core_out_wiring on the extracted
+       OUT wiring; rows code0_range and code31_range.
    * - R3-4
      - The comparator added a gain stage, a clamp and a delayed enable to
        the five-transistor OTA and inverter that the specification names.
@@ -241,10 +241,11 @@ now covers each case.
        6 to 9% under the mean, under 0.6% at cap low, and draw 51 uA each
        when on.
      - serious
-     - Each slice's pull-up is a minimum pfet gated by its bit; the unit is
-       sized so that every step stays within 0.6 to 1.0% at every corner.
-     - Rows bank_step, core_step, step_min, step_max; ``f_code0_ghz`` at
-       the cap-high corners.
+     - Each slice's pull-up is a pfet gated by its bit (0.42/1 um, C-2);
+       the unit (2.65 um) and the fixed count (24) are set on the extracted
+       core so that every step stays within 0.6 to 1.0% at every corner.
+     - Rows bank_step, core_step, step_min, step_max, code0_range (the
+       cap-high corners).
    * - R3-11
      - The code-error budget used typical conversions; in the cap-low
        corner's own LSB (9.95 fF) it reaches 1.0 to 1.2 LSB.

@@ -54,7 +54,88 @@ one bank step follows.
 
 ## 2. Results
 
-RESULTS
+The figures below are from `.ci/run` on a clean clone of commit 945f65f
+(`signoff run` on both configurations, its `spec/table.md`), at the five
+locked corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at
+1.89 V; -40 C and 85 C, each paired with the MIM high or low corner) and, for
+the mismatch row, 20 fixed-seed samples at tt. Every trim, stab and iip3
+figure is taken with the drawn core extracted (capacitance only) and the other
+blocks as schematics with estimated wire loads; signoff's own table labels
+such a row "on the schematic", because not every block of the bench is
+drawn. The rf figures are from the schematic lna and bank (a block bench for
+the junctions and currents that an extracted netlist cannot show by device
+name). The model, the logic bench and the flow are not built yet.
+
+`signoff run signoff/core.toml` ends SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, the step bench on
+the extracted core, the wiring row and the planted missing via (caught by
+LVS). `signoff run signoff/toplark.toml` ends SIGNOFF OPEN: the rows that
+miss are on the pending list.
+
+The specification's rows are given in the following table.
+
+| row | limit | worst | where | range over the corners | status |
+|---|---|---|---|---|---|
+| f_peak, gain peak after trim | 3.88 to 4.12 GHz | 3.978 GHz | ss_hot | 3.978 to 4.006 | met |
+| loop_tt, gain peak after the closed loop at tt | 3.88 to 4.12 GHz | 4.003 GHz | tt | | met |
+| loop_done, calibration ran to amplify mode | 1 | 1 | | 1 at every corner | met |
+| gain_4g, gain at 4.0 GHz | >= 8 dB | 22.4 dB | ss_hot | 22.4 to 25.9 | met |
+| bw_3db, -3 dB bandwidth | >= 700 MHz | 803 MHz | ss_cold | 803 to 971 | met |
+| s11_4g | <= -7 dB | -11.0 dB | ff_hot | -14.1 to -11.0 | met |
+| nf_4g, noise figure from .noise | <= 5.5 dB | 2.75 dB | ss_hot | 1.49 to 2.75 | met (stretch 4.5 dB met) |
+| cal_code, code against the best-centring code | <= 1 LSB | 1 LSB | ss_hot | 0 to 1 | met |
+| cal_code_mismatch, 20 samples at tt | <= 1 LSB | 0 LSB | | 0 in every sample | met |
+| idd_amp, amplify-mode supply at tt | <= 8 mA | 5.76 mA | tt | | met |
+| bank_step, step at the trimmed code | 0.6 to 1.0% | 0.606% | ss_hot | 0.606 to 0.949 | met |
+| core_step, step on the extracted core alone | 0.6 to 1.0% | 0.62% | ss_hot | 0.62 to 0.96 | met |
+| stability, least mu 0.1 to 20 GHz | >= 1 | 1.0042 | ff_cold | 1.0042 to 1.0056 | met |
+| iip3 (stretch, extracted core, code 16) | >= -12 dBm | -1.9 dBm | ss_hot | -1.9 to 0.2 | met |
+| model_fc, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built yet, pending |
+
+The project's own rows cover the design-review findings
+(`doc/design_review.rst`). All are met except two, which are on the pending
+list with their attempts: the junction share of the tank on the schematic
+blocks (4.29% at ss_hot against a budget of 2.5%) and the untracked spread,
+the part of the code error that neither reference sees (0.64 LSB at ff_cold
+against 0.30).
+
+| row | limit | worst | where |
+|---|---|---|---|
+| m1_on, M1's drain current (DR-1) | >= 3000 uA | 5077 uA | ss_cold |
+| iref_peak, IREF during calibration (DR-8) | <= 1.6 V | 1.322 V | ss_hot |
+| timer_*_reach, TMIM, TMOS, RAMP, VREF (DR-2) | >= 1.35 V | 1.415 V | ss_cold |
+| timer_leak_mim, timer_leak_mos | <= 1 nA | 0.016 nA | ff_hot |
+| timer_hold_* in amplify mode with STM and STS driven high (R3-5) | TMIM, TMOS <= 10 mV; dump >= 0.95 uA; VB <= 1 mV | 0.001 mV; 0.997 uA; 0 mV | |
+| cmp_offset_diff (DR-7) | <= 0.5 mV | 0.035 mV | ss_cold |
+| cmp_delay_diff (DR-7) | <= 2 ns | 0.78 ns | ss_cold |
+| cmp_delay | <= 40 ns | 24.8 ns | ss_hot |
+| cmp_trip_margin (R3-12) | >= 100 mV | 232 mV | ff_hot |
+| cmp_current | <= 20 uA | 13.9 uA | ff_hot |
+| step_min, step_max, every one of the 31 steps (R3-2, R3-10) | 0.6 to 1.0% | 0.609%, 0.982% | ss_hot, ff_hot |
+| code0_range at the cap-high corners (R3-10) | >= 4.12 GHz | 4.211 GHz | ff_hot |
+| code31_range at the cap-low corners | <= 3.88 GHz | 3.801 GHz | ff_cold |
+| stab_band_c00, c16, c31, in-band mu (R3-6) | >= 1 | 1.039 | ff_cold |
+| kick_decay (R3-6) | <= 0.5 | 0.109 | ss_cold |
+| mixer_pair_current, mixer_tail_margin (R3-7) | 450 to 550 uA; >= 50 mV | 493 uA; 88 mV | ss_cold; ss_hot |
+| core_out_wiring, extracted wiring on OUT (R3-3) | <= 63 fF | 43.7 fF | |
+| junction_share (DR-5) | <= 2.5% | 4.29% | ss_hot, pending |
+| untracked_lsb (R3-1, R3-11) | <= 0.30 LSB | 0.64 LSB | ff_cold, pending |
+
+At typical, the closed loop (`make trim`) picks code 12, which is also the
+best-centring code (k_true 12.10, the counts' code before rounding 12.23).
+The constants of the logic come from the typical block runs of
+`scripts/block_runs.py` on the extracted core and are listed, with their
+sources, at the head of the generated `rtl/calib_constants_pkg.sv`.
+
+With the core extracted, one trim run takes about 10 minutes of one core
+(the calibration transient alone about 9), against 2.6 minutes on the
+schematic core, because every finger of the extracted core is a device of
+its own. `.ci/run` on a clean clone of commit 945f65f, on 8 cores, took
+46 minutes 6 seconds: about 7 minutes for the layout, the extraction, the
+block runs, the tests and the core's sign-off, and 39 minutes for the whole
+circuit's benches in `signoff run signoff/toplark.toml`, which the 25 trim
+runs (five corners and 20 samples) dominate. That is over the 30 minutes
+that CI aims at.
 
 ## 3. Use
 

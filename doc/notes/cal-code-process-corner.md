@@ -19,3 +19,11 @@ Fix: not found yet. The row cal_code stays on the pending list with this
 figure, to be closed with the corners, where the parts of the tank at OUT
 (M2's output, the switch off-state, the mixer's input) are taken apart one by
 one at ss and ff.
+
+Closed since: M2 at L = 0.25 um (its gds no longer lets OUT see D1) and the
+search dividing by 1 + mu m (doc/design_review.rst, C-1) put cal_code at 0,
+0, 1, 0 and 0 LSB at the five corners on the extracted core (trim bench,
+`.ci/run` on commit 945f65f). The part of the code error that neither
+reference sees is still 0.64 LSB at ff_cold and 0.54 LSB at ss_hot against a
+budget of 0.30 (pending list, with its attempts); an M2 at L = 0.35 um left
+it unchanged, so it is not M2's output.
