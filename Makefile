@@ -16,13 +16,13 @@ LOGIC_CASES  := tests/cases/logic_cases.txt
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic layout extract crossings
+.PHONY: all setup trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic layout extract crossings model-sweep datasheet flow
 
 all: logic
 
 # ---- Python packages that the benches and tests import ----------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy matplotlib
 
 # ---- main job: the closed loop at typical ----------------------------------------
 trim: setup logic layout
@@ -46,8 +46,9 @@ pending:
 # rebuilt one (signoff's rebuilt check).
 constants: build/constants/typical.json
 	$(PYTHON) scripts/gen_constants.py $(CONSTANTS_IN) build/constants/calib_constants_pkg.sv
+	$(PYTHON) scripts/gen_model_params.py $(CONSTANTS_IN) build/constants/model_params_pkg.sv
 
-build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfmeas.py $(wildcard circuit/*.spice) benches/parts.spice benches/mixer_load.spice build/extracted/core.spice signoff/toplark.toml
+build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfmeas.py benches/model_fit.py $(wildcard circuit/*.spice) benches/parts.spice benches/mixer_load.spice build/extracted/core.spice signoff/toplark.toml
 	$(PYTHON) scripts/block_runs.py $@
 
 # ---- extracted core, as sign-off simulates it ------------------------------------------
@@ -67,8 +68,24 @@ crossings: logic layout
 	  cat build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log > build/crossings/$$bench-$$corner.log; \
 	done; done
 
+# ---- the logic through the stock OpenROAD flow (sky130hd, slow and fast) ----------
+flow:
+	bash flow/run.sh
+
+# ---- records too long for CI: the model with the logic in the loop -----------------
+model-sweep: setup
+	$(PYTHON) benches/logic.py --sweep doc/model_sweep.csv
+	$(PYTHON) scripts/model_sweep_plot.py doc/model_sweep.csv doc/model_sweep.png
+
+# ---- datasheet: tables and plots from the last sign-off run -----------------------
+# RUN names the run, e.g. make datasheet RUN="CI on a clean clone of commit abc1234"
+datasheet: setup
+	@test -n "$(RUN)" || { echo "make datasheet: RUN must name the run of build/signoff"; exit 1; }
+	$(PYTHON) scripts/datasheet.py build/signoff --run "$(RUN)"
+
 package: constants
 	cp build/constants/calib_constants_pkg.sv $(RTL_PACKAGE)
+	cp build/constants/model_params_pkg.sv model/model_params_pkg.sv
 
 # ---- logic image for d_cosim ---------------------------------------------------
 logic: build/rtl/calib.vvp

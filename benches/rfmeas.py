@@ -141,6 +141,24 @@ def noise_figure_db(input_noise, source_ohms):
     return 10 * np.log10(factor)
 
 
+# ---- one code: gain, band, match and noise ---------------------------------------------
+
+def response_figures(ac_table, noise_table, gain_node, centre, source_ohms):
+    """Figures of an AC table (frequency, the gain node, v(rfin), v(emf),
+    EMF = 1) and a .noise table (frequency, inoise_spectrum): the gain is
+    the node over half the EMF."""
+    freq = column(ac_table, "frequency")
+    gain = db20(2 * column(ac_table, gain_node))
+    f_peak, top = peak(freq, gain)
+    low, high = band_3db(freq, gain)
+    gamma = s11(value_at(freq, column(ac_table, "v(rfin)"), centre),
+                value_at(freq, column(ac_table, "v(emf)"), centre))
+    nf = noise_figure_db(column(noise_table, "inoise_spectrum"), source_ohms)
+    return {"f_peak_ghz": f_peak / 1e9, "gain_peak_db": top, "gain_4g_db": value_at(freq, gain, centre),
+            "bw_3db_mhz": (high - low) / 1e6, "s11_4g_db": float(db20(gamma)),
+            "nf_4g_db": value_at(column(noise_table, "frequency"), nf, centre)}
+
+
 # ---- trim --------------------------------------------------------------------------
 
 def best_code(peaks, centre):

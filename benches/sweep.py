@@ -72,16 +72,8 @@ def code_figures(folder):
 # ---- the rf deck: gain, match and noise at one code, and the tank ------------
 
 def rf_figures(folder):
-    table = rfmeas.read_table(folder / "ac.txt")
-    freq = rfmeas.column(table, "frequency")
-    gain = gain_db(table, "v(gate)")
-    f_peak, top = rfmeas.peak(freq, gain)
-    low, high = rfmeas.band_3db(freq, gain)
-    gamma = rfmeas.s11(rfmeas.value_at(freq, rfmeas.column(table, "v(rfin)"), CENTRE),
-                       rfmeas.value_at(freq, rfmeas.column(table, "v(emf)"), CENTRE))
-
-    noise = rfmeas.read_table(folder / "noise.txt")
-    nf = rfmeas.noise_figure_db(rfmeas.column(noise, "inoise_spectrum"), SOURCE_OHMS)
+    figures = rfmeas.response_figures(rfmeas.read_table(folder / "ac.txt"), rfmeas.read_table(folder / "noise.txt"),
+                                      "v(gate)", CENTRE, SOURCE_OHMS)
 
     # 1 A into OUT; one off slice of the bank stands for all of them, with
     # its switch's and its pull-up's drains on D
@@ -96,13 +88,7 @@ def rf_figures(folder):
     per_slice = rfmeas.series_junction(c_unit, c_drain, scalar["cj_slice"] + scalar["cj_pull"])
     junction = scalar["cj_out"] + scalar["n_off"] * per_slice
 
-    return {
-        "f_peak_ghz":   f_peak / 1e9,
-        "gain_peak_db": top,
-        "gain_4g_db":   rfmeas.value_at(freq, gain, CENTRE),
-        "bw_3db_mhz":   (high - low) / 1e6,
-        "s11_4g_db":    float(rfmeas.db20(gamma)),
-        "nf_4g_db":     rfmeas.value_at(rfmeas.column(noise, "frequency"), nf, CENTRE),
+    return figures | {
         "ctank_ff":     c_tank * 1e15,
         "cunit_ff":     c_unit * 1e15,
         "cx_ff":        (c_tank - scalar["c_fixed"] - scalar["n_on"] * c_unit) * 1e15,

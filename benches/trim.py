@@ -24,6 +24,7 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_
 CENTRE = 4.0e9
 CODES = range(32)
 LOOP_END = 40e-6
+AMPLIFY = 3e-6
 SOURCE_OHMS = 50.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONTROLS = ["AMP_EN", "STM", "STS", "RST", "SELS", "REFH", "CMPEN"]
@@ -77,25 +78,33 @@ def static_controls(env, code):
 
 
 def loop_deck(env):
-    nodes = " ".join([*BITS, *CONTROLS])
+    """The transient stops AMPLIFY after DONE rises (or at LOOP_END), and
+    amplify mode is taken over the last two microseconds of it."""
     return common(env) + f"""Vssd   VSSD   0  0
 Vclk   CLK    0  pulse(0 {env['vdd']} 5n 200p 200p 9.8n 20n)
 Vrstn  RSTN   0  pwl(0 0 200n 0 200.2n {env['vdd']})
 Vcal   CAL    0  {env['vdd']}
-Xlogic CLK RSTN CAL CMP {' '.join(f'B{bit}' for bit in range(5))} AMP_EN STM STS RST SELS REFH CMPEN DONE ERR VDDD VSSD calib_logic
+Xlogic CLK RSTN CAL CMP {' '.join(BITS)} AMP_EN STM STS RST SELS REFH CMPEN DONE ERR VDDD VSSD calib_logic
 .include {ROOT}/benches/calib_logic.spice
 .control
 set num_threads=1
 * KLU takes a quarter off this run; the .noise decks keep the default solver
 option klu
 save v(done) v(err) v(iref) v(stm) v(sts) v(xtop.ramp) i(vdd) {' '.join(f'v({node})' for node in BITS)}
+stop when v(done) > {env['vdd'] / 2}
 tran 2n {LOOP_END:g} 0 2n
+let run_end = time[length(time) - 1] + {AMPLIFY:g}
+let amp_from = run_end - 2e-6
+let amp_at = run_end - 1e-7
+delete all
+stop when time > $&run_end
+resume
 meas tran t_done when v(done)={env['vdd'] / 2} rise=1
 meas tran iref_max max v(iref) from=0 to=t_done
-meas tran idd_amp avg i(vdd) from={LOOP_END - 2e-6:g} to={LOOP_END:g}
-meas tran done_end find v(done) at={LOOP_END - 0.1e-6:g}
-meas tran err_end find v(err) at={LOOP_END - 0.1e-6:g}
-{chr(10).join(f'meas tran b{bit}_end find v(b{bit}) at={LOOP_END - 0.1e-6:g}' for bit in range(5))}
+meas tran idd_amp avg i(vdd) from=$&amp_from to=$&amp_at
+meas tran done_end find v(done) at=$&amp_at
+meas tran err_end find v(err) at=$&amp_at
+{chr(10).join(f'meas tran b{bit}_end find v(b{bit}) at=$&amp_at' for bit in range(5))}
 * ramp crossings, each searched from its own steering start
 meas tran mim_start when v(stm)={env['vdd'] / 2} rise=1
 meas tran mos_start when v(sts)={env['vdd'] / 2} rise=1
@@ -103,6 +112,9 @@ meas tran mim_low when v(xtop.ramp)={LEVEL_LOW} rise=1 td=$&mim_start
 meas tran mim_high when v(xtop.ramp)={LEVEL_HIGH} rise=1 td=$&mim_start
 meas tran mos_low when v(xtop.ramp)={LEVEL_LOW} rise=1 td=$&mos_start
 meas tran mos_high when v(xtop.ramp)={LEVEL_HIGH} rise=1 td=$&mos_start
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(xtop.ramp) v(done) {' '.join(f'v({node})' for node in BITS)}
 .endc
 .end
 """
@@ -126,13 +138,13 @@ wrdata {out}/noise.txt inoise_spectrum
 """
 
 
-def sweep_deck(env, out):
+def sweep_deck(env, out, codes=CODES, points=351):
     """One AC run a code; the bit sources are altered between runs."""
     runs = []
-    for code in CODES:
+    for code in codes:
         for bit, name in enumerate(BITS):
             runs.append(f"alter v{name.lower()}in dc = {((code >> bit) & 1) * env['vdd']}")
-        runs.append("ac lin 351 2.5g 6g")
+        runs.append(f"ac lin {points} 2.5g 6g")
         runs.append(f"wrdata {out}/code{code:02d}.txt v(mixg)")
     return common(env) + static_controls(env, 0) + """.control
 set num_threads=1
@@ -230,19 +242,9 @@ def run_ac(env, folder, code):
     current = re.findall(rf"(?im)^{re.escape(M1_CURRENT)}\s*=\s*({NUMBER})", text)
     if not current:
         raise MeasureError("M1's drain current is not in the log")
-    table = rfmeas.read_table(out / "ac.txt")
-    freq = rfmeas.column(table, "frequency")
-    gain = rfmeas.db20(2 * rfmeas.column(table, "v(mixg)"))
-    f_peak, _ = rfmeas.peak(freq, gain)
-    low, high = rfmeas.band_3db(freq, gain)
-    gamma = rfmeas.s11(rfmeas.value_at(freq, rfmeas.column(table, "v(rfin)"), CENTRE),
-                       rfmeas.value_at(freq, rfmeas.column(table, "v(emf)"), CENTRE))
-    noise = rfmeas.read_table(out / "noise.txt")
-    nf = rfmeas.noise_figure_db(rfmeas.column(noise, "inoise_spectrum"), SOURCE_OHMS)
-    return {"f_peak_ghz": f_peak / 1e9, "gain_4g_db": rfmeas.value_at(freq, gain, CENTRE),
-            "bw_3db_mhz": (high - low) / 1e6, "s11_4g_db": float(rfmeas.db20(gamma)),
-            "nf_4g_db": rfmeas.value_at(rfmeas.column(noise, "frequency"), nf, CENTRE),
-            "id_m1_ua": abs(float(current[-1])) * 1e6}
+    figures = rfmeas.response_figures(rfmeas.read_table(out / "ac.txt"), rfmeas.read_table(out / "noise.txt"),
+                                      "v(mixg)", CENTRE, SOURCE_OHMS)
+    return figures | {"id_m1_ua": abs(float(current[-1])) * 1e6}
 
 
 def run_sweep(env, folder):

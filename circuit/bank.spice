@@ -80,9 +80,9 @@ XG4   VDD  B4   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=32  nf=16
 +     ad=4.64   as=5.22   pd=36.64  ps=41.22
 
 * ---- fixed part --------------------------------------------------------------
-* On the extracted core 24 units put code 13 on 4.0 GHz at typical, code 0
-* 2.9% above 4.12 GHz at the cap-high corners and code 31 1.5% under 3.88 GHz
-* at ff_cold; one unit moves both ends by about 0.7%.
+* With the core extracted 24 units put code 12 on 4.0 GHz at typical in the
+* whole circuit, code 0 2.2% above 4.12 GHz at ff_hot and code 31 2.0% under
+* 3.88 GHz at ff_cold; one unit moves both ends by about 0.7%.
 Xfixed OUT  VSS  sky130_fd_pr__cap_mim_m3_1  w=2.65  l=2.65  mult=24  m=24
 
 .ends bank

@@ -20,6 +20,6 @@ XM2   OUT  VDD  D1   VSS  sky130_fd_pr__nfet_01v8  l=0.25  w=60   nf=12
 +     ad=8.7    as=10.15  pd=63.48  ps=74.06                               $ 12 x 5 um, M1's drain near 0.5 V
 
 * ---- load --------------------------------------------------------------------
-Xdeq  VDD  OUT  VSS  sky130_fd_pr__res_high_po_1p41  l=2.2                 $ 785 ohm sets a 900 MHz band
+Xdeq  VDD  OUT  VSS  sky130_fd_pr__res_high_po_1p41  l=2.2                 $ 785 ohm, a band of 800 to 970 MHz
 
 .ends lna

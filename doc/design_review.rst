@@ -91,7 +91,7 @@ run that is made once the corners are closed.
      - minor
      - Tank split corrected; B32 from block runs.
      - ``make constants`` prints the MOS capacitance on OUT; the model bench
-       prints the shares (not built yet).
+       prints the MIM, MOS, junction and wiring shares at every corner.
    * - DR-10
      - The 900 MHz bandwidth was the output tank alone.
      - minor
@@ -107,7 +107,9 @@ run that is made once the corners are closed.
        row would take CI to about 30 minutes.
      - minor
      - A fault on the trim bench names cal_code alone.
-     - CI time in the README (faults not built yet).
+     - CI time in the README. The faults aim at short benches: the steering
+       fault at the timer bench, the bank fault at the model bench, the
+       logic fault at the logic bench.
    * - R2-1
      - Two counters started by one synchronised CMP rise both count rising
        edges, so the sum is always even and the resolution is 20 ns, not

@@ -379,20 +379,18 @@ proc band {x1 x2 y hm side} {
 proc band_vias {hm side} {
     return [list [expr {$side * 0.28 * $hm}] [expr {$side * 0.52 * $hm}] [expr {$side * 0.76 * $hm}]] }
 
-place $nm2 $m2_x $y_l
-set m2_ring [gate_ring $m2_x $m2_nf $m2_p $y_l $hm2]
-fingers $m2_x $m2_nf $m2_p $y_l 1 [band_vias $hm2 1]
-fingers $m2_x $m2_nf $m2_p $y_l 0 [band_vias $hm2 -1]
-set m2_l0 [expr {$m2_x - $m2_nf * $m2_p / 2}]
-set m2_r0 [expr {$m2_x + $m2_nf * $m2_p / 2}]
-band [expr {$m2_l0 + $m2_p - 0.18}] [expr {$x_os + 0.8}] $y_l $hm2 1
+# one device in fingers: its gate ring, and vias under both bands
+proc transistor {cell x nf pitch y hm} {
+    place $cell $x $y
+    set ring [gate_ring $x $nf $pitch $y $hm]
+    fingers $x $nf $pitch $y 1 [band_vias $hm 1]
+    fingers $x $nf $pitch $y 0 [band_vias $hm -1]
+    return [list $ring [expr {$x - $nf * $pitch / 2}] [expr {$x + $nf * $pitch / 2}]]
+}
 
-place $nm1 $m1_x $y_l
-set m1_ring [gate_ring $m1_x $m1_nf $m1_p $y_l $hm1]
-fingers $m1_x $m1_nf $m1_p $y_l 1 [band_vias $hm1 1]
-fingers $m1_x $m1_nf $m1_p $y_l 0 [band_vias $hm1 -1]
-set m1_l0 [expr {$m1_x - $m1_nf * $m1_p / 2}]
-set m1_r0 [expr {$m1_x + $m1_nf * $m1_p / 2}]
+lassign [transistor $nm2 $m2_x $m2_nf $m2_p $y_l $hm2] m2_ring m2_l0 m2_r0
+band [expr {$m2_l0 + $m2_p - 0.18}] [expr {$x_os + 0.8}] $y_l $hm2 1
+lassign [transistor $nm1 $m1_x $m1_nf $m1_p $y_l $hm1] m1_ring m1_l0 m1_r0
 
 # D1: M1's upper band, a jog in the gap, M2's lower band
 set xj [expr {$m1_r0 + 0.32}]

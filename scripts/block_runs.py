@@ -35,6 +35,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import model_fit  # noqa: E402
 import rfmeas  # noqa: E402
 import trim  # noqa: E402
 
@@ -262,6 +263,16 @@ print {MIXER_CGG}
     return cascode + mixer * COUPLING_F / (mixer + COUPLING_F)
 
 
+def model_parameters(sweeps, values):
+    """The real-number model fitted to the nominal sweep, at zero spread."""
+    curves = {code: model_fit.gain_curve(sweeps / f"code{code:02d}.txt") for code in model_fit.FIT_CODES}
+    typical = {"NMIM0": values["nmim0"][0], "NMOS0": values["nmos0"][0],
+               "A": values["a"][0], "B": values["b"][0], "MU": values["mu"][0]}
+    coil = model_fit.coil((ROOT / "circuit/toplark.spice").read_text())
+    fitted = model_fit.fit(curves, coil, {"mim": typical["NMIM0"], "mos": typical["NMOS0"]}, typical)
+    return {name: float(f"{value:.9e}") for name, value in fitted.items()}
+
+
 def simulator_settings(work):
     """The same ngspice start-up as the sign-off runs, so that the constants
     come from the simulator settings that the trim bench sees."""
@@ -307,6 +318,7 @@ def main(out):
         "k0": (tank["k0"], f"{where}: code of the 4.0 GHz peak, line fit of 1/f^2"),
     }
     figures = {key: {"value": round(value, 6), "source": source} for key, (value, source) in values.items()}
+    figures["model"] = model_parameters(work / "nominal" / "sweep", values)
     figures["checks"] = {
         "unit_ff": units["nominal"] * 1e15, "m_cap_high": spreads["high"], "m_cap_low": spreads["low"],
         "m_unit_cap_high": units["high_reshigh"] / units["nominal"] - 1, "step_ff": tank["step"] * 1e15,

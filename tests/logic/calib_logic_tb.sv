@@ -110,9 +110,11 @@ module calib_logic_tb;
   string current_name;
 
   // unknown outputs and switch rules, on both clock edges
+  // The reduction XOR is X for any X or Z bit. Icarus 13's $isunknown of a
+  // concatenation answered 1 for known bits after it had once seen an X.
   always @(clk) begin
     if (monitoring) begin
-      if ($isunknown({code, amp_en, stm, sts, rst, sels, refh, cmpen, done, err}))
+      if ((^{code, amp_en, stm, sts, rst, sels, refh, cmpen, done, err}) === 1'bx)
         fail(current_name, $sformatf("unknown output at %0t", $time));
       if (stm && sts)
         fail(current_name, $sformatf("STM and STS together at %0t", $time));
@@ -146,7 +148,7 @@ module calib_logic_tb;
   end
 
   task automatic check_reset_state(input string name);
-    if ($isunknown({code, amp_en, stm, sts, rst, sels, refh, cmpen, done, err}))
+    if ((^{code, amp_en, stm, sts, rst, sels, refh, cmpen, done, err}) === 1'bx)
       fail(name, $sformatf("unknown output in reset: %b", {code, amp_en, stm, sts, rst, sels, refh, cmpen, done, err}));
     else if (code !== 5'(CODE_DEFAULT) || amp_en || stm || sts || !rst || sels || refh
              || cmpen || done || err)

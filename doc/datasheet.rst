@@ -1,0 +1,329 @@
+..
+   ============================================================================
+   datasheet.rst: Toplark self-tuning LNA, datasheet
+   ============================================================================
+
+==================================
+Toplark self-tuning LNA, datasheet
+==================================
+
+1. Description
+==============
+
+Toplark is a low-noise amplifier for the lower band of an IEEE 802.15.4a
+impulse-radio UWB receiver (channel 2, 3993.6 MHz, 499.2 MHz wide), in
+SKY130 at 1.8 V. A cascode common-source stage with inductive source
+degeneration drives an LC tank at OUT, de-Q'd by a res_high_po resistor,
+whose capacitance a 5-bit binary MIM bank trims. The tank holds MIM
+capacitance, which moves with the dielectric thickness, and MOS gate
+capacitance, which moves with the oxide. Toplark measures both on chip. A
+ramp timer steers the 1 uA reference current onto a 10 pF MIM reference and
+then onto a 10 pF nfet_01v8 gate reference, a comparator times each ramp
+between 0.9 V and 1.3 V on both edges of the 50 MHz clock, and the
+calibration logic weights the two counts by their shares of the tank and sets
+the bank code. After this calibration the gain peak stays near 4.0 GHz at
+every corner of process, supply (1.71 to 1.89 V) and temperature (-40 to
+85 C).
+
+The coils are lumped models with a Q of 10 at 4 GHz and lie outside the
+drawn core. The input is driven from 50 ohm and OUT is loaded by a mixer's
+input pair through 0.5 pF. Gain is the voltage at the mixer input over half
+the source EMF.
+
+The key figures in the following table are the limits of the Toplark
+specification. They hold after trim at every corner unless the table says
+otherwise. The measured figures are given in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - parameter
+     - limit
+     - condition
+   * - gain peak
+     - 4.0 GHz within 3%
+     -
+   * - gain at 4.0 GHz
+     - at least 8 dB
+     -
+   * - -3 dB bandwidth
+     - at least 700 MHz
+     -
+   * - input reflection S11 at 4.0 GHz
+     - at most -7 dB
+     -
+   * - noise figure at 4.0 GHz, from .noise
+     - at most 5.5 dB (4.5 dB stretch)
+     -
+   * - calibration code against the best-centring code
+     - within 1 LSB
+     - also in 20 mismatch samples at tt
+   * - bank step
+     - 0.6 to 1.0% of 4.0 GHz
+     - at the trimmed code
+   * - amplify-mode supply current
+     - at most 8 mA
+     - tt
+   * - input third-order intercept
+     - at least -12 dBm (stretch)
+     - extracted two-tone run
+
+2. Block diagram
+================
+
+The analog blocks and the calibration logic are connected as shown below.
+The drawn core holds the LNA devices, the bank and the reference pair. The
+other analog blocks are simulated as schematics with estimated wire loads.
+
+::
+
+   VDD ──┬──────────────┬────────────────┬──────────────┐
+         Ld 2.0 nH      Rdeq 785 ohm     bank 5 bit     │
+         └──────┬───────┴────────────────┴──── OUT ─────┴──► mixer input pair
+                M2 cascode, 60 um, L 0.25 um
+   RFIN ─Lg 3.7 nH─ GX ─Cdc 3 pF─ G ─ M1, 300 um
+                                  │   S ─ Ls 0.34 nH ─ VSS
+                                  Rb 20 kohm ◄── VB ◄── biasmirror ◄── DUMP
+   IREF 1 uA ─► timer steering ─┬─► DUMP (mirror input, always on)
+                                ├─► TMIM: MIM units, 10 pF ───┐
+                                └─► TMOS: nfet gates, 10 pF ──┴─ select ─► RAMP ─┐
+   VL 0.9 V | VH 1.3 V ─ select ─► VREF ─────────────────────────────────► comparator ─► CMP
+   CMP ─► calibration logic (two-edge counts, watchdog, rounding search) ─► B0..B4, AMP_EN, timer controls
+
+The bank holds 31 identical slices (bit k has 2\ :sup:`k`), each a MIM unit
+with its own nfet_01v8 switch and pfet pull-up, and 24 fixed units. The MIM
+reference is built from the same unit cell, drawn beside the bank in the same
+orientation. The comparator is a five-transistor OTA and an inverter, and the
+reference level switches from VL to VH at the first crossing, so that its
+offset and delay cancel between the two crossings.
+
+3. Pins
+=======
+
+The pins of the IP are given in the following table. VL, VH and IREF are
+driven through 1 kohm, 1 kohm and 200 Mohm with 0.1 pF in every testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50 26
+
+   * - pin
+     - direction
+     - description
+     - level
+   * - RFIN
+     - in
+     - RF input, to M1's gate through Lg and the DC block Cdc
+     - RF from 50 ohm
+   * - OUT
+     - out
+     - tank node, to the mixer's input pair
+     - RF, DC at VDD through Ld
+   * - IREF
+     - in
+     - reference current, onto the references while calibrating and into
+       the bias mirror's input diode otherwise
+     - 1 uA
+   * - VL
+     - in
+     - lower comparator level
+     - 0.9 V
+   * - VH
+     - in
+     - upper comparator level
+     - 1.3 V
+   * - CLK
+     - in
+     - logic clock
+     - 50 MHz, VDDD levels
+   * - RSTN
+     - in
+     - reset, active low, asserted at once and released on the clock
+     - VDDD levels
+   * - CAL
+     - in
+     - sampled after the reset's release, high to calibrate and low to go
+       to amplify mode with code 16
+     - VDDD levels
+   * - CODE[4:0]
+     - out
+     - bank code (B0 to B4)
+     - VDDD levels
+   * - DONE
+     - out
+     - calibration over, amplify mode
+     - VDDD levels
+   * - ERR
+     - out
+     - a count outside its window or a watchdog, with code 16 kept
+     - VDDD levels
+   * - VDD, VSS
+     - supply
+     - LNA, bank, bias mirror, timer and comparator
+     - 1.71 to 1.89 V
+   * - VDDD, VSSD
+     - supply
+     - calibration logic and its output buffers
+     - held at VDD's level in the testbenches
+
+The logic drives the analog blocks through the internal signals in the
+following table. Each leaves the logic registered, through one
+sky130_fd_sc_hd__buf_2, and CMP enters it through another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - signal
+     - state in reset
+     - function
+   * - AMP_EN
+     - 0
+     - amplify mode, which enables the bias mirror's output and holds the
+       timer on the dump and both references in reset whatever the other
+       controls say
+   * - STM
+     - 0
+     - IREF onto the MIM reference
+   * - STS
+     - 0
+     - IREF onto the MOS reference
+   * - RST
+     - 1
+     - both references held at VSS
+   * - SELS
+     - 0
+     - RAMP from the MOS reference
+   * - REFH
+     - 0
+     - VREF at VH
+   * - CMPEN
+     - 0
+     - comparator enabled
+   * - CMP
+     - (input)
+     - comparator output, sampled on both clock edges
+
+4. Modes and calibration sequence
+=================================
+
+Toplark has four modes, which follow each other once after every reset.
+
+Reset
+   CODE is 16, AMP_EN is low, both references are held at VSS and IREF
+   flows into the bias mirror's input diode.
+
+Calibrate
+   Four clocks after the reset's release, CAL is sampled. If it is high, the
+   MIM reference and then the MOS reference are timed. For each, the
+   reference is held at VSS with VREF at VL and the comparator enabled for 16
+   clocks, then its reset is released and IREF is steered onto it. The first
+   rise of CMP starts the counts and switches VREF to VH. CMP falls, and its
+   next rise stops the counts. Each clock edge has its own synchroniser,
+   detector and counter, and the two counts are summed, so one count is half
+   a clock period (10 ns). An exact 10 pF reference gives 400 counts.
+
+Compute
+   After the MOS ramp, a 5-step rounding search returns round(k*), with
+   k* = (k0 - a m - b s) / (1 + mu m), where 1 + m and 1 + s are the MIM and
+   MOS counts over their typical values. It takes 16 clocks.
+
+Amplify
+   AMP_EN and DONE go high, the references are reset, the comparator is off
+   and CODE is held until the next reset. The bias mirror's enable holds the
+   timer's steering on the dump whatever the logic drives.
+
+A count outside 256 to 640, or a ramp still unfinished 1536 clocks
+(30.72 us) after its reset's release, sets ERR. The logic then keeps code 16
+and goes to amplify mode, where ERR stays high until the next reset. The
+logic's Icarus testbench covers both cases, with CMP stuck high, stuck low,
+starting high, rising early and rising late.
+
+.. include:: datasheet_timing.rst
+
+5. Electrical characteristics
+=============================
+
+The tables below give every row of the Toplark specification and of the
+design's own configuration, as measured in the run “|run|”. The
+source column says where each figure comes from. "Extracted core" is the
+drawn core extracted (capacitance only) with the other blocks as schematics
+with estimated wire loads. The core's own rows take the extracted core alone
+with the lumped coils, a bench bias and the mixer load. "Schematic" is a
+block bench on schematic blocks. "Model", "logic bench" and "flow" are the
+real-number model against the extracted core, the logic's own testbench and
+the logic's OpenROAD run. A stretch row is printed and gates nothing.
+
+.. include:: datasheet_rows.rst
+
+6. Tank and calibration floor
+=============================
+
+The tank capacitance at OUT is
+
+   C(k) = Cmim (1 + m) + Cmos (1 + s) + Cj (1 + j) + k Clsb (1 + mu m) + Cw,
+
+where Cmim is the fixed MIM, Cmos the MOS gate capacitance (the mixer pair
+through its coupling capacitor, M2's gate-drain overlap and the switches'
+overlaps), Cj the drain junctions on OUT and on the off slices, and Cw the
+wiring. The MIM reference follows m and the MOS reference follows s. Nothing
+follows j or the wiring, so a change of Cj from its typical value moves the
+gain peak while both counts stay where they were.
+
+That sets the calibration's floor. The code that the counts give can only be
+as close to the best-centring code as the untracked capacitance allows,
+however fine the counts and however exact the constants. The rounding to a
+whole code then adds up to half an LSB. More untracked capacitance than at
+typical lowers the best code, so the code of the counts lies above it and
+the column "counts less best" in the table below is positive. The design's row
+``untracked_lsb`` holds this offset to 0.30 LSB, the share of it in the
+code-error budget, and the row ``junction_share`` holds the junctions to
+2.5% of the tank. Both are on the pending list with their attempts
+(section 5).
+
+.. include:: datasheet_floor.rst
+
+7. Worth of the MOS path over oxide spread
+==========================================
+
+The kit's corners do not move nfet_01v8's gate oxide, so on transistors the
+MOS count moves only with temperature and threshold (section 4), and the MOS
+path corrects little of the code. Its worth over an oxide spread is taken
+from the real-number model, with the calibration logic closed around it over
+a grid of MIM and MOS-gate spreads wider than the kit's corners. That sweep
+was not part of the run named in section 5. The code error with and without
+the MOS weight, over the oxide spread, will be given here from it.
+
+8. Supply current
+=================
+
+In amplify mode the comparator's tail is off, the references are held at
+VSS, and IREF flows into the bias mirror. The analog supply current is taken
+from the trim bench's transient after calibration. The calibration logic
+keeps its clock in amplify mode, and its share is an estimate from the
+OpenROAD flow's power report, not a simulation of the logic's own activity.
+The current during calibration is not measured as a figure.
+
+.. include:: datasheet_supply.rst
+
+9. Layout
+=========
+
+The drawn core holds M1 and M2 in fingers, the bank and
+its fixed units as one array with OUT on one top-metal strap, and the
+reference array beside it in the same unit geometry, with a ring of dummy
+units around both. The coils are not drawn. The picture below is made by
+``scripts/layout_png.py`` from the GDS that ``layout/core.tcl`` builds.
+
+.. figure:: core_layout.png
+   :width: 640
+
+   The drawn core (drawing layers only).
+
+.. include:: datasheet_layout.rst
+
+10. Plots
+=========
+
+.. include:: datasheet_plots.rst

@@ -1,0 +1,95 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# run.sh: calibration logic through ORFS, slack, violations and power
+# ==============================================================================
+# Prints setup_slack_ns, hold_slack_ns, route_violations and logic_power_uw.
+# Works in $SIGNOFF_DIR/orfs under signoff, else in build/flow.
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}/orfs
+lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+rcx=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+# fresh run: no step is taken from an earlier one
+rm -rf "$work"
+mkdir -p "$work"
+
+# ---- stock flow, one thread ---------------------------------------------------
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        NUM_CORES=1 finish >"$work/make.log" 2>&1; then
+  tail -n 30 "$work/make.log" >&2
+  fail "ORFS failed, log in $work/make.log"
+fi
+
+results=$work/results/sky130hd/calib_logic/base
+reports=$work/reports/sky130hd/calib_logic/base
+logs=$work/logs/sky130hd/calib_logic/base
+for f in "$results/6_final.odb" "$reports/6_finish.rpt" "$logs/5_2_route.json"; do
+  [[ -s $f ]] || fail "missing $f"
+done
+
+# ---- slack: one corner a session, each with its own extraction ----------------
+# slow: ss 100C 1.60 V with max RC; fast: ff -40C 1.95 V with min RC
+sta_corner() {
+  local corner=$1 liberty=$2 rules=$3
+  openroad -no_init -no_splash -threads 1 -exit /dev/stdin <<TCL 2>&1 | tee "$work/sta_$corner.log"
+read_db $results/6_final.odb
+read_liberty $liberty
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rules
+read_sdc $root/flow/constraint.sdc
+set_propagated_clock [all_clocks]
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay min_max -format full_clock_expanded -digits 4
+TCL
+}
+
+slack() {  # corner min|max
+  awk -v mm="$2" '$1 == "worst" && $2 == "slack" && $3 == mm { print $4 }' "$work/sta_$1.log"
+}
+
+number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
+sta_corner slow "$lib/sky130_fd_sc_hd__ss_100C_1v60.lib" "$rcx.max.calibre" >/dev/null \
+  || fail "OpenSTA failed at the slow corner, log in $work/sta_slow.log"
+sta_corner fast "$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib" "$rcx.min.calibre" >/dev/null \
+  || fail "OpenSTA failed at the fast corner, log in $work/sta_fast.log"
+declare -A found
+for corner in slow fast; do
+  for mm in max min; do
+    value=$(slack $corner $mm)
+    [[ $value =~ $number ]] || fail "no $mm slack in $work/sta_$corner.log"
+    found[$corner.$mm]=$value
+  done
+done
+worst() { awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'; }
+setup=$(worst "${found[slow.max]}" "${found[fast.max]}")
+hold=$(worst "${found[slow.min]}" "${found[fast.min]}")
+echo "flow: setup slack slow ${found[slow.max]}, fast ${found[fast.max]} ns;" \
+     "hold slack slow ${found[slow.min]}, fast ${found[fast.min]} ns" >&2
+
+# ---- detailed-route violations, from the router's own metrics -----------------
+violations=$(python3 - "$logs/5_2_route.json" <<'PY'
+import json, sys
+print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])
+PY
+) || fail "no violation count in $logs/5_2_route.json"
+[[ $violations =~ ^[0-9]+$ ]] || fail "violation count '$violations' unreadable"
+
+# ---- power: the final report's fast corner (default switching activity) -------
+power=$(awk '
+  /^Corner: / { corner = $2 }
+  corner == "fast" && $1 == "Total" && NF >= 5 { print $5 * 1e6; exit }
+' "$reports/6_finish.rpt")
+[[ $power =~ $number ]] || fail "no fast-corner power total in $reports/6_finish.rpt"
+
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "route_violations = $violations"
+echo "logic_power_uw = $power"
