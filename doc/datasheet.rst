@@ -288,12 +288,51 @@ code-error budget, and the row ``junction_share`` holds the junctions to
 ==========================================
 
 The kit's corners do not move nfet_01v8's gate oxide, so on transistors the
-MOS count moves only with temperature and threshold (section 4), and the MOS
-path corrects little of the code. Its worth over an oxide spread is taken
-from the real-number model, with the calibration logic closed around it over
-a grid of MIM and MOS-gate spreads wider than the kit's corners. That sweep
-was not part of the run named in section 5. The code error with and without
-the MOS weight, over the oxide spread, will be given here from it.
+MOS count moves only with temperature and threshold (under 1% in section 4),
+and the MOS path corrects little of the code. Its worth over an oxide spread
+is taken from the real-number model, with the calibration logic closed
+around it over a grid of 49 MIM spreads (-12 to +12%) by 41 MOS-gate spreads
+(-10 to +10%), wider than the kit's corners (``make model-sweep`` on commit
+6be2725, ``doc/model_sweep.csv``). The MOS gate capacitance is 1.8% of the
+tank at the trimmed code (model bench at tt, section 5).
+
+The following table gives the model's best-centring code, as a real number,
+at three MIM spreads and the two ends and the middle of the MOS-gate spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - MIM spread
+     - MOS-gate -10%
+     - MOS-gate 0%
+     - MOS-gate +10%
+   * - -12%
+     - 19.55
+     - 19.42
+     - 19.29
+   * - 0%
+     - 12.45
+     - 12.34
+     - 12.22
+   * - +12%
+     - 7.11
+     - 7.01
+     - 6.91
+
+Over the whole oxide spread the best code moves by about 0.2 LSB, about
+0.16% of 4.0 GHz. That is the worth of the MOS path, against a code error
+budget of 1 LSB. With the MOS weight in place the logic's code is within
+1 LSB of the best-centring code at all 2009 points (0 LSB at 1729 points and
+-1 LSB at 280, where the best code lies within 0.23 LSB of a half step and
+the logic's estimate rounds the other way), and the gain peak at the code picked stays within -0.34 to +0.54% of
+4.0 GHz.
+
+.. figure:: model_sweep.png
+   :width: 640
+
+   Code error and centre error of the logic around the model over the MIM
+   and MOS-gate spreads (``make model-sweep`` on commit 6be2725).
 
 8. Supply current
 =================

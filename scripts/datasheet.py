@@ -380,7 +380,7 @@ def floor_part(build, run, corners, model_run):
               "best code k_true", "code of the counts", "counts less best (LSB)"]
     widths = [12, 14, 12, 12, 13, 13, 14]
     if model:
-        header += ["untracked, model fit (fF)", "of it, junctions (fF)"]
+        header += ["untracked, model fit (fF)", "of it, less wiring (fF)"]
         widths += [13, 13]
     lines = []
     for corner in corners:
@@ -403,7 +403,9 @@ def floor_part(build, run, corners, model_run):
     if model:
         out.append("\nThe last two columns are the model bench's fit at each corner. The first is the tank "
                    "capacitance that neither reference follows, and the second is that capacitance less the "
-                   "extracted wiring on OUT.\n")
+                   "extracted wiring on OUT. It holds more than the junctions of the first column, because "
+                   "each off slice adds its MIM unit in series with its drain, about as much as the drain, "
+                   "and the cascode's output. It moves mostly with the junctions.\n")
     else:
         out.append("\nThe model bench was not part of this run, so its fit of the untracked capacitance at "
                    "each corner is not given.\n")
@@ -425,9 +427,10 @@ def supply_part(build, run, entries, flow_run):
             raise DatasheetError(f"{build}/toplark/spec/flow: no command.log")
         logic_ma = power[0] / LOGIC_VDD / 1e3
         lines.append(["calibration logic VDDD, estimate", f"{number(power[0])} uW",
-                      "the flow's power report, an estimate and no simulation of the logic"])
+                      "the flow's power report at its fast corner (ff, -40 C, 1.95 V) with the tool's default "
+                      "switching activity: an estimate, no simulation of the logic"])
         lines.append(["analog and logic, estimate", f"{number(idd.typical + logic_ma)} mA",
-                      f"the logic's estimate taken at {LOGIC_VDD:g} V"])
+                      f"the logic's power over {LOGIC_VDD:g} V; the fast corner's power makes it an upper estimate"])
     out.append(list_table((34, 16, 50), ["supply", "current or power", "source"], lines))
     if not flow_run:
         out.append("\nThe logic's flow was not part of this run, so its power estimate is not given.\n")

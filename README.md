@@ -54,23 +54,25 @@ one bank step follows.
 
 ## 2. Results
 
-The figures below are from `.ci/run` on a clean clone of commit 945f65f
+The figures below are from `.ci/run` on a clean clone of commit 6be2725
 (`signoff run` on both configurations, its `spec/table.md`), at the five
 locked corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at
 1.89 V; -40 C and 85 C, each paired with the MIM high or low corner) and, for
-the mismatch row, 20 fixed-seed samples at tt. Every trim, stab and iip3
-figure is taken with the drawn core extracted (capacitance only) and the other
-blocks as schematics with estimated wire loads; signoff's own table labels
-such a row "on the schematic", because not every block of the bench is
+the mismatch row, 20 fixed-seed samples at tt. Every trim, stab, iip3 and
+model figure is taken with the drawn core extracted (capacitance only) and
+the other blocks as schematics with estimated wire loads. signoff's own table
+labels such a row "on the schematic", because not every block of the bench is
 drawn. The rf figures are from the schematic lna and bank (a block bench for
 the junctions and currents that an extracted netlist cannot show by device
-name). The model, the logic bench and the flow are not built yet.
+name). The datasheet (`doc/datasheet.rst`) gives every row with its typical
+and worst figure and its source, from the same run.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, the step bench on
 the extracted core, the wiring row and the planted missing via (caught by
-LVS). `signoff run signoff/toplark.toml` ends SIGNOFF OPEN: the rows that
-miss are on the pending list.
+LVS). `signoff run signoff/toplark.toml` ends SIGNOFF OPEN. Every row of the
+specification is met, and the two rows that miss are the project's own,
+on the pending list with their attempts.
 
 The specification's rows are given in the following table.
 
@@ -89,15 +91,26 @@ The specification's rows are given in the following table.
 | bank_step, step at the trimmed code | 0.6 to 1.0% | 0.606% | ss_hot | 0.606 to 0.949 | met |
 | core_step, step on the extracted core alone | 0.6 to 1.0% | 0.62% | ss_hot | 0.62 to 0.96 | met |
 | stability, least mu 0.1 to 20 GHz | >= 1 | 1.0042 | ff_cold | 1.0042 to 1.0056 | met |
+| model_fc, model centre against the transistors, codes 8, 16, 24 | <= 1.5% | 0.22% | ff_hot | 0.14 to 0.22 | met |
+| logic_bench, failed checks of the logic bench around the model | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| flow_setup, worst setup slack, slow and fast, 5% derate | >= 0 ns | 1.263 ns | slow | | met |
+| flow_hold, worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.119 ns | fast | | met |
+| flow_violations, detailed-route violations | 0 | 0 | | | met |
 | iip3 (stretch, extracted core, code 16) | >= -12 dBm | -1.9 dBm | ss_hot | -1.9 to 0.2 | met |
-| model_fc, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built yet, pending |
+
+All four planted faults are caught: the steering gate's pfet on the nfet's
+phase fails timer_leak_mim, bank bit 3 built with 4 slices fails model_fc
+(2.37 to 2.74% at the five corners), the missing via fails the core's LVS,
+and the MOS count's weight with its sign flipped fails logic_bench (126
+failed checks).
 
 The project's own rows cover the design-review findings
 (`doc/design_review.rst`). All are met except two, which are on the pending
 list with their attempts: the junction share of the tank on the schematic
 blocks (4.29% at ss_hot against a budget of 2.5%) and the untracked spread,
 the part of the code error that neither reference sees (0.64 LSB at ff_cold
-against 0.30).
+against 0.30). Section 6 of the datasheet gives that spread at every corner.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -125,17 +138,35 @@ At typical, the closed loop (`make trim`) picks code 12, which is also the
 best-centring code (k_true 12.10, the counts' code before rounding 12.23).
 The constants of the logic come from the typical block runs of
 `scripts/block_runs.py` on the extracted core and are listed, with their
-sources, at the head of the generated `rtl/calib_constants_pkg.sv`.
+sources, at the head of the generated `rtl/calib_constants_pkg.sv`; the
+model's typical parameters, from the same runs, are in the generated
+`model/model_params_pkg.sv`.
 
-With the core extracted, one trim run takes about 10 minutes of one core
-(the calibration transient alone about 9), against 2.6 minutes on the
-schematic core, because every finger of the extracted core is a device of
-its own. `.ci/run` on a clean clone of commit 945f65f, on 8 cores, took
-46 minutes 6 seconds: about 7 minutes for the layout, the extraction, the
-block runs, the tests and the core's sign-off, and 39 minutes for the whole
-circuit's benches in `signoff run signoff/toplark.toml`, which the 25 trim
-runs (five corners and 20 samples) dominate. That is over the 30 minutes
-that CI aims at.
+The real-number model (`model/`) takes the tank as C(k) = Cfix (1 + m) +
+Cmos (1 + s) + Cu + k Clsb (1 + mu m), with mu the share of the MIM spread
+that a bank step follows, f0 = 1 / (2 pi sqrt(Ld C(k))), and the gain
+G0 Hin(f) / (1 + jQ (f/f0 - f0/f)), where Hin is the input loop's pull and
+Q and G0 follow the tank's losses. The model bench fits it at each corner to
+codes 0 and 31 and the two ramp counts on the extracted core, and compares
+its gain peak with the transistors' at codes 8, 16 and 24. The logic bench
+closes the logic around the model over 117 points of MIM spread (-12 to
++12%) and MOS-gate spread (-10 to +10%), with 36 fault and reset cases. The
+finer sweep of `make model-sweep` (2009 points, `doc/model_sweep.csv`) puts
+the code within 1 LSB of the model's best-centring code at every point, and
+the centre within -0.34 to +0.54% of 4.0 GHz. The flow's power report gives
+the logic 1.29 mW at its fast corner, an estimate, so amplify mode takes
+about 6.5 mA in all (datasheet, section 8).
+
+With the core extracted, one trim run takes about 6.5 minutes of one core:
+the calibration transient stops 3 us after DONE rises
+(`doc/notes/trim-transient-length.md`). `.ci/run` on a clean clone of commit
+6be2725, on 8 cores with an empty HOME, took 41 minutes 57 seconds: about
+6 minutes for the layout, the extraction, the block runs, the tests and the
+core's sign-off, and 36 minutes for the whole circuit's sign-off (34 for the
+rows, 2 for the three faults), which the 25 trim runs and the flow (about
+10 minutes of one core, started there after the trim runs) dominate. That is over the 30 minutes that CI aims at. The
+flow bench is now listed first in `signoff/toplark.toml`, so that it starts
+beside the trim runs.
 
 ## 3. Use
 
@@ -147,11 +178,16 @@ Two commands do all of the set-up on a fresh machine of this project's kind
 | `make trim` | installs the Python packages it imports (numpy, pytest), builds the logic image and the layout, and runs the closed loop at typical on the extracted core: the 40 us calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
 | `make test` | installs the same packages, builds from source (the logic image, the layout and its extraction, the typical block runs and the constants package), runs the tests (`pytest`, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`; this is what `.ci/run` calls |
 
-`make package` reruns the typical block runs and rewrites the generated
-`rtl/calib_constants_pkg.sv`. `make crossings` runs each block's bench at the
-crossings of the specification's ranges that the five corners do not pair
-(`signoff/crossings/crossings.toml`, outside CI; the figures are recorded in
-`doc/notes/corner-crossings.md`).
+The other targets are listed in the following table. Only `make flow` is
+also part of CI, through the flow bench.
+
+| command | what it does |
+|---------|--------------|
+| `make package` | reruns the typical block runs and rewrites the generated `rtl/calib_constants_pkg.sv` and `model/model_params_pkg.sv` |
+| `make crossings` | runs each block's bench at the crossings of the specification's ranges that the five corners do not pair (`signoff/crossings/crossings.toml`, outside CI; the figures are recorded in `doc/notes/corner-crossings.md`) |
+| `make model-sweep` | closes the logic around the real-number model over a grid of 49 MIM spreads (-12 to +12%) by 41 MOS-gate spreads (-10 to +10%) and records the code and centre error at every point in `doc/model_sweep.csv` and `doc/model_sweep.png` |
+| `make flow` | runs the logic through the stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast corners) and prints the worst slacks, the route violations and the power estimate |
+| `make datasheet RUN="..."` | rewrites the datasheet's generated tables and plots (`doc/datasheet_*.rst`, `doc/datasheet_*.png`) from `build/signoff`, naming the run |
 
 ## 4. Tools
 
@@ -161,8 +197,9 @@ and over the mismatch samples, and the drawn core's DRC, LVS and extraction.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list `signoff/pending`, which CI prints.
 It also needs ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog 13,
-Yosys, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and
-Python 3 with pytest and numpy (installed by both commands).
+Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic,
+Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with
+pytest, numpy and matplotlib (installed by both commands).
 
 ## 5. Files
 
@@ -171,7 +208,9 @@ Python 3 with pytest and numpy (installed by both commands).
 | `circuit/` | the analog blocks, one subcircuit a file |
 | `layout/` | `core.tcl`, the Magic script that draws the core from the kit's generators |
 | `rtl/` | calibration logic; `calib_constants_pkg.sv` is generated by `scripts/gen_constants.py` from `scripts/block_runs.py` |
-| `benches/` | ngspice decks, the trim bench (`trim.py`), the post script of the sweeps (`sweep.py`) and the measurements (`rfmeas.py`, `out_wiring.py`) |
+| `model/` | real-number SystemVerilog model: `tank_model.sv` (tank, input loop and gain), `ramp_timer_model.sv` (references, timer and comparator), `toplark_model.sv`; `model_params_pkg.sv` is generated by `scripts/gen_model_params.py` from the typical block runs |
+| `flow/` | the logic's ORFS configuration, constraints and the flow script `run.sh` |
+| `benches/` | ngspice decks, the trim bench (`trim.py`), the model bench (`model.py`, `model_fit.py`, `model_tb.sv`), the logic benches (`logic.py`, `logic_tb.sv`, `logic_reset_tb.sv`), the post script of the sweeps (`sweep.py`) and the measurements (`rfmeas.py`, `out_wiring.py`) |
 | `signoff/` | the sign-off configurations (`toplark.toml`, the whole circuit; `core.toml`, the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbench, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | the datasheet (`datasheet.rst` and its generated parts), design review table, design notes, the model sweep and the pictures |
