@@ -141,8 +141,7 @@ def main():
         "share_junction_pct": (parameters["UNTRACKED_F"] - wiring) / shares["total_f"] * 100,
         "share_wiring_pct": wiring / shares["total_f"] * 100,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    rfmeas.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -312,3 +312,11 @@ def kick_decay(time, values, delay):
     first = (time >= start) & (time < start + delay)
     later = (time >= start + delay) & (time <= start + 2 * delay)
     return float(excursion[later].max() / excursion[first].max())
+
+
+# ---- bench output ----------------------------------------------------------------------
+
+def print_figures(figures):
+    """One "name = value" line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

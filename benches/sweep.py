@@ -136,8 +136,7 @@ def main():
     except MeasureError as error:
         print(f"sweep.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    rfmeas.print_figures(figures)
     return 0
 
 

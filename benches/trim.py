@@ -281,8 +281,7 @@ def main():
                 "step_pct": rfmeas.step_pct(peaks, figures["code"], CENTRE),
                 "step_min_pct": min(steps), "step_max_pct": max(steps),
                 "f_code0_ghz": peaks[0] / 1e9, "f_code31_ghz": peaks[31] / 1e9}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    rfmeas.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -20,9 +20,10 @@ fail() { echo "flow: $*" >&2; exit 1; }
 rm -rf "$work"
 mkdir -p "$work"
 
-# ---- stock flow, one thread ---------------------------------------------------
+# ---- stock flow, four threads -------------------------------------------------
+# signoff starts this bench after the trim runs, when the cores are free.
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        NUM_CORES=1 finish >"$work/make.log" 2>&1; then
+        NUM_CORES=4 finish >"$work/make.log" 2>&1; then
   tail -n 30 "$work/make.log" >&2
   fail "ORFS failed, log in $work/make.log"
 fi

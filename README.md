@@ -165,8 +165,10 @@ the calibration transient stops 3 us after DONE rises
 core's sign-off, and 36 minutes for the whole circuit's sign-off (34 for the
 rows, 2 for the three faults), which the 25 trim runs and the flow (about
 10 minutes of one core, started there after the trim runs) dominate. That is over the 30 minutes that CI aims at. The
-flow bench is now listed first in `signoff/toplark.toml`, so that it starts
-beside the trim runs.
+same run on commit c1d6f85 gave the same figures in 42 minutes 13 seconds:
+signoff starts the flow after the trim runs wherever it is listed. The flow
+now runs on four threads (6 minutes 19 seconds here, the same slacks, route
+violations and power as on one thread).
 
 ## 3. Use
 
