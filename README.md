@@ -164,11 +164,15 @@ the calibration transient stops 3 us after DONE rises
 6 minutes for the layout, the extraction, the block runs, the tests and the
 core's sign-off, and 36 minutes for the whole circuit's sign-off (34 for the
 rows, 2 for the three faults), which the 25 trim runs and the flow (about
-10 minutes of one core, started there after the trim runs) dominate. That is over the 30 minutes that CI aims at. The
-same run on commit c1d6f85 gave the same figures in 42 minutes 13 seconds:
-signoff starts the flow after the trim runs wherever it is listed. The flow
-now runs on four threads (6 minutes 19 seconds here, the same slacks, route
-violations and power as on one thread).
+10 minutes of one core, started there after the trim runs) dominate. That
+is over the 30 minutes that CI aims at. The same run on commit c1d6f85 gave
+the same figures in 42 minutes 13 seconds, because signoff starts the flow
+after the trim runs wherever it is listed. On commit 8514a3d the flow runs on
+four threads: `make flow` alone took 6 minutes 19 seconds on that tree, with
+the same slacks, route violations and power as on one thread, but in
+`.ci/run` on a clean clone of 8514a3d it took 8.5 minutes beside the last
+model and iip3 runs, and the whole run took 45 minutes 0 seconds with the
+same figures.
 
 ## 3. Use
 
