@@ -15,9 +15,11 @@ XM1   D1   G    S    VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=300  nf=60
 * ---- cascode -----------------------------------------------------------------
 * At L = 0.15 um the cascode's gds let OUT see D1's 200 fF through a gm ro of
 * 7 to 18, which moved with the corner by 20 fF; at 0.25 um what OUT sees of
-* D1 moves by about a femtofarad.
-XM2   OUT  VDD  D1   VSS  sky130_fd_pr__nfet_01v8  l=0.25  w=60   nf=12
-+     ad=8.7    as=10.15  pd=63.48  ps=74.06                               $ 12 x 5 um, M1's drain near 0.5 V
+* D1 moves by about a femtofarad. The drain junction is the largest part of
+* OUT that tracks neither count: 50 um instead of 60 takes 2.6 fF off the
+* junctions at ss_hot for 0.7 dB of gain.
+XM2   OUT  VDD  D1   VSS  sky130_fd_pr__nfet_01v8  l=0.25  w=50   nf=10
++     ad=7.25   as=8.7    pd=52.9   ps=63.48                               $ 10 x 5 um, M1's drain near 0.46 V
 
 * ---- load --------------------------------------------------------------------
 Xdeq  VDD  OUT  VSS  sky130_fd_pr__res_high_po_1p41  l=2.2                 $ 785 ohm, a band of 800 to 970 MHz

@@ -9,7 +9,7 @@ set cdc_units   191      ;# DC block, GX to G
 set cdc_rows    18
 set ref_units   638      ;# MIM reference, TMIM to VSS
 set ref_rows    26
-set fix_units   24       ;# fixed units, OUT to VSS
+set fix_units   25       ;# fixed units, OUT to VSS
 set bits        5
 set bank_cols   16       ;# two slice rows of 16
 
@@ -18,7 +18,7 @@ set m1_l        0.15
 set m1_nf       60
 set m2_w        5.0      ;# per finger
 set m2_l        0.25
-set m2_nf       12
+set m2_nf       10
 set sw_w        1.25     ;# bank switch, per finger, 2 fingers
 set sw_l        0.15
 set pu_w        0.42     ;# bank pull-up

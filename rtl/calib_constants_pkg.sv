@@ -5,11 +5,11 @@
 // Do not edit. Rerun `make package` (typical block runs, then this file) instead.
 //
 // nmim0  = 447.052    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: MIM reference ramp 0.9 to 1.3 V, both edges of 50 MHz
-// nmos0  = 412.767    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: MOS reference ramp 0.9 to 1.3 V, both edges of 50 MHz
-// a      = 36.0781    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: fixed MIM on OUT over the typical step (13.28 fF), gain-peak shift at cap high and low
-// b      = 1.11173    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: MOS gate capacitance on OUT (14.76 fF) over the typical step (13.28 fF)
-// mu     = 1.18205    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: the step's share of the MIM corner, gain-peak shift at cap high and low
-// k0     = 12.2123    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: code of the 4.0 GHz peak, line fit of 1/f^2
+// nmos0  = 412.763    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: MOS reference ramp 0.9 to 1.3 V, both edges of 50 MHz
+// a      = 37.4145    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: fixed MIM on OUT over the typical step (13.28 fF), gain-peak shift at cap high and low
+// b      = 1.10393    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: MOS gate capacitance on OUT (14.66 fF) over the typical step (13.28 fF)
+// mu     = 1.18159    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: the step's share of the MIM corner, gain-peak shift at cap high and low
+// k0     = 11.2516    block_runs.py, tt 25 C 1.8 V, extracted core, other blocks schematic: code of the 4.0 GHz peak, line fit of 1/f^2
 
 `timescale 1ns / 1ps
 
@@ -18,20 +18,20 @@ package calib_constants_pkg;
   // search weights, five fractional bits
   localparam int COEF_WIDTH   = 11;
   localparam int TARGET_WIDTH = 23;
-  localparam int A32          = 1154;
-  localparam int B32          = 39;
-  localparam int K32          = 706701;
+  localparam int A32          = 1197;
+  localparam int B32          = 38;
+  localparam int K32          = 711768;
 
   // step weight, eight fractional bits
-  localparam int MU256        = 303;
-  localparam int STEP0        = -21011;
+  localparam int MU256        = 302;
+  localparam int STEP0        = -20564;
 
   // inputs, for testbenches
   localparam real NMIM0 = 447.052;
-  localparam real NMOS0 = 412.7669;
-  localparam real A     = 36.078072;
-  localparam real B     = 1.111734;
-  localparam real MU    = 1.182046;
-  localparam real K0    = 12.212273;
+  localparam real NMOS0 = 412.7634;
+  localparam real A     = 37.414468;
+  localparam real B     = 1.103927;
+  localparam real MU    = 1.181592;
+  localparam real K0    = 11.251633;
 
 endpackage
