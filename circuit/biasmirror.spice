@@ -6,18 +6,24 @@
 * gates only the output stage, and EN low holds VB, so M1, at VSS.
 * P0 is 12 um wide because the kit's pfet_01v8 bins for 5 to 7 um of total
 * width fail their own parameter check (negative vsat) at L = 1 and 1.5 um.
+* Matching: at a fixed current a saturated pair's current spread falls as
+* 1/L, so both ratios are long. What remains is the replica's: its 1.5 um2
+* (sigma Vth 4 mV) at M1's gm/Id of about 7/V is 2.8% of M1's current, and
+* a larger replica costs M1's current density in supply (115 uA a finger).
 .subckt biasmirror IIN VB EN VDD VSS
 
 * ---- input diode and first ratio ---------------------------------------------
-XN0   IIN  IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=1     w=2    nf=1
-+     ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ 1 uA diode
-XN1   PG   IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=1     w=22   nf=11
-+     ad=3.48   as=3.48   pd=27.48  ps=27.48                  $ 11 fingers, 11 uA
+* Strong inversion at 1 uA: 1 by 8 um spreads 1% against 4.9% for 2 by 1 um.
+XN0   IIN  IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=8     w=1    nf=1
++     ad=0.29   as=0.29   pd=2.58   ps=2.58                   $ 1 uA diode, 0.82 V
+XN1   PG   IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=8     w=11   nf=11
++     ad=1.74   as=1.74   pd=15.48  ps=15.48                  $ 11 of N0's finger, 11 uA
 
 * ---- second ratio ------------------------------------------------------------
-XP0   PG   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=12   nf=6
+* L = 2 um: 1.1% of spread, and N1 keeps 0.39 V of drain at ss_cold.
+XP0   PG   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=2     w=12   nf=6
 +     ad=1.74   as=2.32   pd=13.74  ps=18.32                  $ 6 fingers
-XP1   PS   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=1.5   w=256  nf=128
+XP1   PS   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=2     w=256  nf=128
 +     ad=37.12  as=37.7   pd=293.12 ps=297.7                  $ 128 fingers, 235 uA
 XPEN  VB   ENB  PS   VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4    nf=2
 +     ad=0.58   as=1.16   pd=4.58   ps=9.16                   $ output switch
