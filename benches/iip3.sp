@@ -1,5 +1,5 @@
 * ==============================================================================
-* iip3.sp: two-tone IIP3 at the mixer input, code 16
+* iip3.sp: two-tone IIP3 at the mixer input, best-centring code
 * ==============================================================================
 .include benches/parts.spice
 .include benches/mixer_load.spice
@@ -10,6 +10,7 @@
 
 .param lgate   = 3.7n
 .param lsource = 0.34n
+.param code    = 16
 
 * ---- supplies ----------------------------------------------------------------
 Vdd    vsrc    0       {vdd}
@@ -22,7 +23,7 @@ Vmix   vmix    0       {vdd}
 * 20 mV peak EMF into 50 ohm is 1 uW available. The tones and their third-order
 * products (3.97 and 4.03 GHz) are all multiples of 10 MHz, so a 100 ns window
 * holds whole periods of each and the DFT bins are exact.
-Vtone1 emf1    0       dc 0  sin(0 20m 3.99e9)
+Vtone1 emf1    0       dc 0  ac 1  sin(0 20m 3.99e9)
 Vtone2 emf     emf1    dc 0  sin(0 20m 4.01e9)
 Xsrc   emf     rfin    0     bench_rfsource
 
@@ -31,12 +32,17 @@ Xlg    rfin    gx      coils  l={lgate}
 Xls    s       0       coils  l={lsource}
 Xld    vdd     out     coils  l=2n
 
-* ---- code 16 through buffers -------------------------------------------------
-Xbuf0  0       0       0       vlog    vlog    b0      sky130_fd_sc_hd__buf_2
-Xbuf1  0       0       0       vlog    vlog    b1      sky130_fd_sc_hd__buf_2
-Xbuf2  0       0       0       vlog    vlog    b2      sky130_fd_sc_hd__buf_2
-Xbuf3  0       0       0       vlog    vlog    b3      sky130_fd_sc_hd__buf_2
-Xbuf4  vlog    0       0       vlog    vlog    b4      sky130_fd_sc_hd__buf_2
+* ---- bank code through buffers -----------------------------------------------
+Vb0    b0_in   0       {vdd * (floor(code / 1)  - 2 * floor(code / 2))}
+Vb1    b1_in   0       {vdd * (floor(code / 2)  - 2 * floor(code / 4))}
+Vb2    b2_in   0       {vdd * (floor(code / 4)  - 2 * floor(code / 8))}
+Vb3    b3_in   0       {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
+Vb4    b4_in   0       {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+Xbuf0  b0_in   0       0       vlog    vlog    b0      sky130_fd_sc_hd__buf_2
+Xbuf1  b1_in   0       0       vlog    vlog    b1      sky130_fd_sc_hd__buf_2
+Xbuf2  b2_in   0       0       vlog    vlog    b2      sky130_fd_sc_hd__buf_2
+Xbuf3  b3_in   0       0       vlog    vlog    b3      sky130_fd_sc_hd__buf_2
+Xbuf4  b4_in   0       0       vlog    vlog    b4      sky130_fd_sc_hd__buf_2
 
 * ---- bias in amplify mode ----------------------------------------------------
 Xbufen vlog    0       0       vlog    vlog    amp_en  sky130_fd_sc_hd__buf_2
@@ -52,6 +58,51 @@ Xmix   out     gate    vmix    0       mixer_load
 .control
 set num_threads=1
 save v(gate)
+
+* ---- best-centring code -------------------------------------------------------
+* As the trim bench takes it: one AC run a code on the trim sweep's grid, the
+* gain peak refined by a parabola through the three points around the
+* highest, and the code whose peak lies nearest 4.0 GHz, the lower on a tie.
+* The counters live in the const plot, where every analysis's plot sees them.
+setplot const
+let k = 0
+let best = -1
+let best_dist = 1e30
+while k < 32
+  alterparam code = $&k
+  reset
+  ac lin 351 2.5e9 6e9
+  let g = db(v(gate))
+  let f = real(frequency)
+  let n = length(g)
+  let idx = vector(n)
+  let top = floor(mean((g ge vecmax(g)) * idx) * n + 0.5)
+  if top > 0 and top < n - 1
+    let y0 = g[top - 1]
+    let y1 = g[top]
+    let y2 = g[top + 1]
+    let curve = y0 + y2 - 2 * y1
+    let f_peak = f[top]
+    if curve < 0
+      let f_peak = f[top] - (f[1] - f[0]) * (y2 - y0) / (2 * curve)
+    end
+    if abs(f_peak - 4e9) < const.best_dist
+      let const.best_dist = abs(f_peak - 4e9)
+      let const.best = const.k
+    end
+  else
+    echo "iip3.sp: no gain peak inside the sweep at code $&const.k"
+  end
+  let const.k = const.k + 1
+end
+* A code with no peak, or no code at all, leaves iip3_dbm unprinted.
+if const.best < 0
+  quit 1
+end
+let code_used = const.best
+echo "code_used = $&code_used"
+alterparam code = $&code_used
+reset
 
 * ---- 20 ns to settle, then one 100 ns window ---------------------------------
 tran 5p 120n 20n 5p
