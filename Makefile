@@ -57,16 +57,26 @@ extract: build/extracted/core.spice
 build/extracted/core.spice: build/layout/core.gds circuit/core.spice circuit/lna.spice circuit/bank.spice circuit/refpair.spice signoff/core.toml
 	signoff extract signoff/core.toml core
 
-# ---- block benches at the crossings of the ranges, outside CI -----------------------
-CROSSING_CORNERS := ss_cold_low ff_hot_low ss_passive_low_cold ss_passive_low_hot ff_passive_high_cold ff_passive_high_hot
-CROSSING_BENCHES := rf stab timer comparator step
+# ---- the closed loop and block benches at the range crossings, outside CI ----------
+# One signoff sim run of every bench at every corner of the crossing
+# configuration; the figures it prints go to build/crossings/figures.log and
+# the table of the specification's rows to build/crossings/table.md.
+# CROSSING_CORNERS (commas) runs some crossings only.
+CROSSING_BENCHES ?= trim rf stab timer comparator step
+CROSSING_CORNERS ?=
+CROSSING_JOBS    ?= 8
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-crossings: logic layout
-	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner 2>&1 | head -1; \
-	  cat build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log > build/crossings/$$bench-$$corner.log; \
-	done; done
+crossings: logic layout extract
+	rm -f build/crossings.figures.log
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out build/crossings \
+	  $(if $(CROSSING_CORNERS),--corner $(CROSSING_CORNERS)) > build/crossings.figures.log; \
+	  status=$$?; cat build/crossings.figures.log; \
+	  if [ -d build/crossings ]; then mv build/crossings.figures.log build/crossings/figures.log; fi; exit $$status
+	$(PYTHON) scripts/crossings_table.py build/crossings --benches $(subst $(space),$(comma),$(strip $(CROSSING_BENCHES))) \
+	  $(if $(CROSSING_CORNERS),--corners $(CROSSING_CORNERS))
 
 # ---- the logic through the stock OpenROAD flow (sky130hd, slow and fast) ----------
 flow:
