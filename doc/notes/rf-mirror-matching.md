@@ -41,10 +41,19 @@ the mirror would then pass the 0.3 mA that an idle mode keeps it live in.
 
 ## Fix and what is left
 
-N0 and N1 at 1 by 8 um a finger, P0 and P1 at L = 2 um: the supply's sigma
-over mean falls from 5.1% to 3.3% (300 samples), with the mirror's own
-current unchanged (11 and 229 uA at tt) and M1's mean current within 0.2%
-at tt (5510 against 5521 uA, rf bench), +0.1% at ss_cold and -0.9% at
-ff_hot (the kit scales a corner's threshold shift by the total width, and
-N0 is one narrow finger). The idd_spread row (2.5%) stays unmet until the
+N0 and N1 at 1 by 8 um a finger, P0 and P1 at L = 2 um (commit 780da2e):
+the supply's sigma over mean falls from 5.1% to 3.3% (300 samples), with
+the mirror's own current unchanged (11 and 229 uA at tt) and M1's mean
+current within 0.2% at tt (5510 against 5521 uA), +0.1% at ss_cold (5231
+against 5227) and -0.9% at ff_hot (5686 against 5740): the kit scales a
+corner's threshold shift by the total width, and N0 is one narrow finger.
+Those currents are the rf bench's, `signoff sim signoff/toplark.toml rf
+--corner tt,ss_cold,ff_hot -j 2` on 780da2e and on its parent; gain, S11
+and NF there moved by under 0.02 dB. `signoff sim signoff/toplark.toml
+timer --corner tt,ss_cold,ff_hot -j 2` on 780da2e met every timer row
+(timer_hold_dump 0.9956 uA at ss_cold, timer_hold_vb 0 mV). The closed
+loop, `signoff sim signoff/toplark.toml trim --corner tt --samples 0` on
+780da2e, picked code 12 (the best-centring code) with an amplify-mode supply
+of 5.750 mA (5.761 before) and IREF at most 1.320 V: DUMP's larger gates
+(0.8 pF) settle before the supply is taken. The idd_spread row (2.5%) stays unmet until the
 replica grows, which is a choice between this row and the idle supply.
