@@ -88,10 +88,13 @@ model-sweep: setup
 	$(PYTHON) scripts/model_sweep_plot.py doc/model_sweep.csv doc/model_sweep.png
 
 # ---- datasheet: tables and plots from the last sign-off run -----------------------
-# RUN names the run, e.g. make datasheet RUN="CI on a clean clone of commit abc1234"
+# RUN names the run, e.g. make datasheet RUN="CI on a clean clone of commit abc1234";
+# CROSSINGS_RUN names the make crossings run in build/crossings, for the code's
+# margin at the crossings.
 datasheet: setup
 	@test -n "$(RUN)" || { echo "make datasheet: RUN must name the run of build/signoff"; exit 1; }
-	$(PYTHON) scripts/datasheet.py build/signoff --run "$(RUN)"
+	@test -n "$(CROSSINGS_RUN)" || { echo "make datasheet: CROSSINGS_RUN must name the run of build/crossings"; exit 1; }
+	$(PYTHON) scripts/datasheet.py build/signoff --run "$(RUN)" --crossings build/crossings --crossings-run "$(CROSSINGS_RUN)"
 
 package: constants
 	cp build/constants/calib_constants_pkg.sv $(RTL_PACKAGE)

@@ -284,6 +284,14 @@ code-error budget, and the row ``junction_share`` holds the junctions to
 
 .. include:: datasheet_floor.rst
 
+The code's error adds the counts' quantisation (up to 0.19 LSB in the
+cap-low corner's own LSB) and the comparator's window (about 0.12 LSB) to the
+untracked offset above, then the rounding. Its margin is taken from the
+logic's own counts, so all of these are in it. The margin at every locked
+corner and at every crossing of the specification's ranges is given below.
+
+.. include:: datasheet_margin.rst
+
 7. Worth of the MOS path over oxide spread
 ==========================================
 

@@ -23,6 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import rfmeas  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+import crossings_table  # noqa: E402
 
 CONFIGS = {"toplark": "signoff/toplark.toml", "core": "signoff/core.toml"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -415,6 +417,58 @@ def floor_part(build, run, corners, model_run):
     return "".join(out)
 
 
+MARGIN_FIGURES = ("code", "code_best", "k_true", "k_logic", "code_margin_lsb", "step_pct")
+
+
+def margin_line(name, figures):
+    return [name, f"{figures['code']:.0f}", f"{figures['code_best']:.0f}", f"{figures['k_true']:.2f}",
+            f"{figures['k_logic']:.2f}", f"{figures['code_margin_lsb']:.2f}", f"{figures['step_pct']:.3f}"]
+
+
+def crossing_figures(folder, names):
+    """The trim bench's figures at every crossing of a make crossings run."""
+    try:
+        runs = crossings_table.read_run(folder)
+        crossings, _ = crossings_table.load_crossings(ROOT / "signoff/crossings/crossings.toml")
+    except crossings_table.CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    figures = {}
+    for crossing in crossings:
+        run = runs.get(("trim", crossing))
+        if run is None:
+            raise DatasheetError(f"{folder}: no trim run at the crossing {crossing}")
+        missing = [name for name in names if not run.figures.get(name)]
+        if missing:
+            raise DatasheetError(f"{folder}: trim at {crossing}: no figure {', '.join(missing)}")
+        figures[crossing] = {name: run.figures[name][-1] for name in names}
+    return figures
+
+
+def margin_part(build, run, corners, crossings=None, crossings_run=None):
+    """Section 6: the code's margin at every corner and crossing."""
+    lines = [margin_line(corner, printed(bench_folder(build, "trim", corner) / "command.log", MARGIN_FIGURES))
+             for corner in corners]
+    header = ["corner", "code", "best code", "k_true", "code of the logic's counts", "margin (LSB)",
+              "step at the code (%)"]
+    widths = [22, 8, 9, 10, 16, 11, 12]
+    out = [head(),
+           "The code's margin is one less the distance between k_true and the code, before rounding, that the "
+           "logic's own counts give (read from CMP's edges on the clock, so the comparator and the counts' "
+           "quantisation are in it). A margin above zero keeps the code within 1 LSB of the best-centring code. "
+           f"The closed loop of the run {named(run)} gave the margins at the locked corners in the following "
+           "table.\n\n",
+           list_table(widths, header, lines)]
+    if crossings:
+        found = crossing_figures(Path(crossings), MARGIN_FIGURES)
+        out += [f"\nThe closed loop of the run {named(crossings_run)} (make crossings) gave the margins at the "
+                "crossings of the specification's ranges in the following table.\n\n",
+                list_table(widths, ["crossing", *header[1:]], [margin_line(name, found[name]) for name in found])]
+    else:
+        out.append("\nThe crossings of the specification's ranges were not part of this run, so their margins "
+                   "are not given here.\n")
+    return "".join(out)
+
+
 def supply_part(build, run, entries, flow_run):
     """Section 8: amplify-mode current and the logic's estimate."""
     idd = next((item for item in entries if item.row.name == "idd_amp"), None)
@@ -610,7 +664,7 @@ def plots_part(build, run, skipped):
 
 # ---- main --------------------------------------------------------------------------------------
 
-def generate(build, run, doc, root=ROOT):
+def generate(build, run, doc, root=ROOT, crossings=None, crossings_run=None):
     """Every part into a scratch folder first, so that a failure leaves the
     datasheet's earlier parts as they were."""
     build, doc = Path(build), Path(doc)
@@ -637,6 +691,7 @@ def generate(build, run, doc, root=ROOT):
         "datasheet_rows.rst": rows_part(build, run, entries),
         "datasheet_timing.rst": timing_part(build, run, list(corners)),
         "datasheet_floor.rst": floor_part(build, run, list(corners), model_run),
+        "datasheet_margin.rst": margin_part(build, run, list(corners), crossings, crossings_run),
         "datasheet_supply.rst": supply_part(build, run, entries, bool(flow_run)),
         "datasheet_layout.rst": layout_part(build, run),
     }
@@ -667,11 +722,16 @@ def main(argv=None):
     parser.add_argument("build", nargs="?", default="build/signoff")
     parser.add_argument("--run", required=True, help="the run's name, printed with every figure")
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder of the generated parts")
+    parser.add_argument("--crossings", help="folder of a make crossings run, for the margins at the crossings")
+    parser.add_argument("--crossings-run", help="that run's name")
     args = parser.parse_args(argv)
     if not args.run.strip():
         parser.error("--run must name the run")
+    if bool(args.crossings) != bool(args.crossings_run and args.crossings_run.strip()):
+        parser.error("--crossings and --crossings-run go together")
     try:
-        entries, _ = generate(args.build, args.run.strip(), Path(args.doc))
+        entries, _ = generate(args.build, args.run.strip(), Path(args.doc), crossings=args.crossings,
+                              crossings_run=args.crossings_run and args.crossings_run.strip())
     except (DatasheetError, MeasureError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

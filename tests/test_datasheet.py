@@ -147,3 +147,32 @@ def test_text_escapes_markup():
     assert datasheet.text("least mu where |S21| > 1") == r"least mu where \|S21\| > 1"
     assert datasheet.text("%") == r"\%"
     assert datasheet.text("f_peak") == r"f\_peak"
+
+
+# ---- the code's margin at the corners ---------------------------------------------
+
+MARGIN_LOG = """code = 21
+code_best = 20
+k_true = 20.62
+k_logic = 21.05
+code_margin_lsb = 0.57
+step_pct = 0.613
+"""
+
+
+def test_margin_table_reads_each_corner(tmp_path):
+    for corner, text in (("tt", MARGIN_LOG.replace("0.57", "0.91")), ("ss_hot", MARGIN_LOG)):
+        folder = tmp_path / "toplark/spec/trim" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    part = datasheet.margin_part(tmp_path, "test run", ["tt", "ss_hot"])
+    assert "   * - ss_hot\n     - 21\n     - 20\n     - 20.62\n     - 21.05\n     - 0.57\n     - 0.613" in part
+    assert "     - 0.91" in part and "were not part of this run" in part
+
+
+def test_margin_table_missing_figure_fails(tmp_path):
+    folder = tmp_path / "toplark/spec/trim/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(MARGIN_LOG.replace("code_margin_lsb = 0.57\n", ""))
+    with pytest.raises(DatasheetError, match="code_margin_lsb"):
+        datasheet.margin_part(tmp_path, "test run", ["tt"])
