@@ -4,9 +4,20 @@
 * The deck must also read sky130_fd_sc_hd.spice, and its run folder must hold
 * a link named calib.vvp to build/rtl/calib.vvp (make logic). ngspice lowers
 * the case of the path in sim_args, so the link keeps it short and lower case.
+* CLK is an event-domain node: the deck drives it from a digital source (or
+* from its own adc_bridge). No analog block reads the clock.
+*
+* output_delay: d_cosim runs Icarus once the analog step that holds a clock
+* edge is accepted. An output due less than the delay after that edge makes it
+* cut the step back to the edge, and when the solver then rejects the shorter
+* step, Icarus is asked to go back in time ("time reversal", a void run). With
+* half a clock period, longer than any step, no step is ever cut; every analog
+* event of the logic moves by one half period, the spacing of the two-edge
+* count, so the counts keep their phase. An adc_bridge clock puts each edge
+* just after a time point, where 10p suffices.
 
 .subckt calib_logic CLK RSTN CAL CMP CODE0 CODE1 CODE2 CODE3 CODE4 AMP_EN STM STS
-+ RST SELS REFH CMPEN DONE ERR VDD VSS
++ RST SELS REFH CMPEN DONE ERR VDD VSS output_delay=10.01n
 
 * ---- CMP input load --------------------------------------------------------
 Xcmp_buffer  CMP VSS VSS VDD VDD cmp_buffered  sky130_fd_sc_hd__buf_2  $ the synchronizer's input cell
@@ -16,13 +27,13 @@ Xcmp_buffer  CMP VSS VSS VDD VDD cmp_buffered  sky130_fd_sc_hd__buf_2  $ the syn
 * takes as a second clock edge.
 .model calib_adc adc_bridge (in_low={vdd/2} in_high={vdd/2}
 +                            rise_delay=10p fall_delay=10p)
-Ainputs [CLK RSTN CAL cmp_buffered] [clk_d rstn_d cal_d cmp_d] calib_adc
+Ainputs [RSTN CAL cmp_buffered] [rstn_d cal_d cmp_d] calib_adc
 
 * ---- logic ---------------------------------------------------------------------
 * Each connection list maps to one vector port of calib_cosim, first node MSB.
 .model calib_rtl d_cosim (simulation="ivlng" lib_args=["libvvp"]
-+                         sim_args=["./calib.vvp"] delay=10p)
-Alogic [clk_d rstn_d cal_d cmp_d]
++                         sim_args=["./calib.vvp"] delay={output_delay})
+Alogic [CLK rstn_d cal_d cmp_d]
 +      [code0_d code1_d code2_d code3_d code4_d amp_en_d stm_d sts_d rst_d sels_d
 +       refh_d cmpen_d done_d err_d] calib_rtl
 

@@ -5,8 +5,13 @@
 mismatch sample, in $SIGNOFF_DIR. Three ngspice processes: the calibration
 transient with the logic in d_cosim, AC and .noise at the code that it picked,
 and AC at every code for the best-centring code and the step. Each loads the
-corner's models from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST."""
+corner's models from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST.
 
+The logic's clock is made in the event domain (`--clock event`, the default):
+only the logic reads it. `--clock analog` feeds it from a PULSE source through
+an adc_bridge instead, for the comparison of signoff/clock/clock.toml."""
+
+import argparse
 import os
 import re
 import subprocess
@@ -24,13 +29,21 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_
 CENTRE = 4.0e9
 CODES = range(32)
 LOOP_END = 40e-6
+MAX_STEP = 2e-9            # 5 ns moved the MOS ramp by 3 ns (doc/notes/trim-event-clock.md)
 AMPLIFY = 3e-6
 SOURCE_OHMS = 50.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONTROLS = ["AMP_EN", "STM", "STS", "RST", "SELS", "REFH", "CMPEN"]
 LEVEL_LOW = 0.9
 LEVEL_HIGH = 1.3
-COUNTS_PER_SECOND = 2 * 50e6
+CLOCK_HZ = 50e6
+COUNTS_PER_SECOND = 2 * CLOCK_HZ
+# the analog clock's first mid-level crossing (its edge runs 5.0 to 5.2 ns)
+CLOCK_FIRST_RISE = 5.1e-9
+CLOCKS = ("event", "analog")
+# d_cosim's output delay on each clock (benches/calib_logic.spice): half a
+# period and 10 ps, or 10 ps as the analog clock always had
+OUTPUT_DELAY = {"event": "10.01n", "analog": "10p"}
 PACKAGE = ROOT / "rtl/calib_constants_pkg.sv"
 M1_CURRENT = "@r.xtop.xls.rloss[i]"
 BITS = [f"B{bit}" for bit in range(5)]
@@ -77,14 +90,35 @@ def static_controls(env, code):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(env):
+def clock_source(env, clock="event"):
+    """The logic's clock CLK, an event-domain node that only the logic reads.
+    event: a d_osc held at 50 MHz by a grounded control, with no breakpoints
+    but its edges, each at a mid-level crossing of the analog clock, and a
+    buffer of the bridge's delay after it. analog: the bench clock of 200 ps
+    edges through an adc_bridge of one threshold, as the logic's inputs."""
+    if clock == "event":
+        phase = 360 * (0.5 - CLOCK_FIRST_RISE * CLOCK_HZ)
+        return (f"Aosc   0      clk_osc  clock_osc\n"
+                f"Aclk   clk_osc CLK     clock_delay\n"
+                f".model clock_osc d_osc (cntl_array=[-1 1] freq_array=[{CLOCK_HZ / 1e6:g}meg {CLOCK_HZ / 1e6:g}meg]\n"
+                f"+                       duty_cycle=0.5 init_phase={phase:.6g})\n"
+                f".model clock_delay d_buffer (rise_delay=10p fall_delay=10p)\n")
+    if clock == "analog":
+        return (f"Vclk   clka   0      pulse(0 {env['vdd']} 5n 200p 200p 9.8n 20n)\n"
+                f"Aclk   [clka] [CLK]  clock_adc\n"
+                f".model clock_adc adc_bridge (in_low={env['vdd'] / 2} in_high={env['vdd'] / 2}\n"
+                f"+                            rise_delay=10p fall_delay=10p)\n")
+    raise BenchError(f"no clock {clock!r}: one of {', '.join(CLOCKS)}")
+
+
+def loop_deck(env, clock="event"):
     """The transient stops AMPLIFY after DONE rises (or at LOOP_END), and
     amplify mode is taken over the last two microseconds of it."""
     return common(env) + f"""Vssd   VSSD   0  0
-Vclk   CLK    0  pulse(0 {env['vdd']} 5n 200p 200p 9.8n 20n)
-Vrstn  RSTN   0  pwl(0 0 200n 0 200.2n {env['vdd']})
+{clock_source(env, clock)}Vrstn  RSTN   0  pwl(0 0 200n 0 200.2n {env['vdd']})
 Vcal   CAL    0  {env['vdd']}
 Xlogic CLK RSTN CAL CMP {' '.join(BITS)} AMP_EN STM STS RST SELS REFH CMPEN DONE ERR VDDD VSSD calib_logic
++      output_delay={OUTPUT_DELAY[clock]}
 .include {ROOT}/benches/calib_logic.spice
 .control
 set num_threads=1
@@ -92,7 +126,7 @@ set num_threads=1
 option klu
 save v(done) v(err) v(iref) v(stm) v(sts) v(xtop.ramp) i(vdd) {' '.join(f'v({node})' for node in BITS)}
 stop when v(done) > {env['vdd'] / 2}
-tran 2n {LOOP_END:g} 0 2n
+tran 2n {LOOP_END:g} 0 {MAX_STEP:g}
 let run_end = time[length(time) - 1] + {AMPLIFY:g}
 let amp_from = run_end - 2e-6
 let amp_at = run_end - 1e-7
@@ -115,6 +149,7 @@ meas tran mos_high when v(xtop.ramp)={LEVEL_HIGH} rise=1 td=$&mos_start
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(xtop.ramp) v(done) {' '.join(f'v({node})' for node in BITS)}
+rusage all
 .endc
 .end
 """
@@ -133,6 +168,7 @@ wrdata {out}/ac.txt v(mixg) v(rfin) v(emf)
 noise v(mixg) vemf lin 5 3.9g 4.1g
 setplot noise1
 wrdata {out}/noise.txt inoise_spectrum
+rusage all
 .endc
 .end
 """
@@ -151,7 +187,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-""" + "\n".join(runs) + "\n.endc\n.end\n"
+""" + "\n".join(runs) + "\nrusage all\n.endc\n.end\n"
 
 
 # ---- running --------------------------------------------------------------------------
@@ -181,14 +217,14 @@ def measured(text, name):
     return float(found[-1])
 
 
-def run_loop(env, folder):
+def run_loop(env, folder, clock="event"):
     image = ROOT / "build/rtl/calib.vvp"
     if not image.is_file():
         raise BenchError(f"{image} is missing: run make logic")
     link = folder / "calib.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(image)
-    text = ngspice(loop_deck(env), folder, "loop")
+    text = ngspice(loop_deck(env, clock), folder, "loop")
     return loop_figures(text, env["vdd"])
 
 
@@ -203,10 +239,28 @@ def loop_figures(text, vdd):
     code = rfmeas.code_from_bits([measured(text, f"b{bit}_end") for bit in range(5)], vdd)
     counts = {name: COUNTS_PER_SECOND * (measured(text, f"{name}_high") - measured(text, f"{name}_low"))
               for name in ("mim", "mos")}
+    constants = package_constants()
+    logic_mim, logic_mos = logic_counts(text)
     return {"code": code, "cal_done": 1, "idd_amp_ma": -measured(text, "idd_amp") * 1e3,
             "iref_max_v": measured(text, "iref_max"), "t_done_us": measured(text, "t_done") * 1e6,
             "n_mim": counts["mim"], "n_mos": counts["mos"],
-            "k_counts": code_before_rounding(counts["mim"], counts["mos"], package_constants())}
+            "k_counts": code_before_rounding(counts["mim"], counts["mos"], constants),
+            "n_mim_logic": logic_mim, "n_mos_logic": logic_mos,
+            "k_logic": code_before_rounding(logic_mim, logic_mos, constants)}
+
+
+def logic_counts(text):
+    """count_mim and count_mos of the logic itself, counted on CMP's edges,
+    which rtl/calib_cosim.sv prints once when DONE rises. Icarus writes into
+    ngspice's output, so the line is searched for anywhere, and it must be
+    there once and whole."""
+    lines = re.findall(r"calib_counts\b[^\r\n]*", text)
+    if len(lines) != 1:
+        raise MeasureError(f"the logic's counts are in the log {len(lines)} times, not once")
+    found = re.fullmatch(r"calib_counts count_mim=(\d+) count_mos=(\d+)\s*", lines[0])
+    if not found:
+        raise MeasureError(f"the logic's counts are garbled: {lines[0]!r}")
+    return int(found[1]), int(found[2])
 
 
 def package_constants(path=PACKAGE):
@@ -231,6 +285,13 @@ def code_before_rounding(count_mim, count_mos, constants):
     if step <= 0:
         raise BenchError(f"step weight {step:.6g} at Nmim {count_mim:.6g}: not positive")
     return 8 * (constants["K32"] - constants["A32"] * count_mim - constants["B32"] * count_mos) / step
+
+
+def code_margin(k_logic, k_true):
+    """What is left of the 1 LSB allowed between the code and the best code:
+    k_logic comes from the logic's own counts, so the comparator and the
+    clock's quantisation are in it."""
+    return 1 - abs(k_logic - k_true)
 
 
 def run_ac(env, folder, code):
@@ -268,9 +329,13 @@ def environment():
         raise BenchError(f"{error.args[0]} is not set: the bench runs under signoff") from None
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop trim bench, run by signoff")
+    parser.add_argument("--clock", choices=CLOCKS, default="event",
+                        help="the logic's clock: event domain (the bench's), or the analog PULSE for comparison")
+    args = parser.parse_args(argv)
     env = environment()
-    figures = run_loop(env, env["dir"])
+    figures = run_loop(env, env["dir"], args.clock)
     peaks = run_sweep(env, env["dir"])
     figures |= run_ac(env, env["dir"], figures["code"])
     best = rfmeas.best_code(peaks, CENTRE)
@@ -278,6 +343,7 @@ def main():
     steps = rfmeas.referred_steps(peaks, CENTRE)
     figures |= {"code_best": best, "code_err_lsb": abs(figures["code"] - best),
                 "k_true": k_true, "untracked_lsb": abs(k_true - figures["k_counts"]),
+                "code_margin_lsb": code_margin(figures["k_logic"], k_true),
                 "step_pct": rfmeas.step_pct(peaks, figures["code"], CENTRE),
                 "step_min_pct": min(steps), "step_max_pct": max(steps),
                 "f_code0_ghz": peaks[0] / 1e9, "f_code31_ghz": peaks[31] / 1e9}

@@ -50,4 +50,9 @@ module calib_cosim (
     .err    (err)
   );
 
+  // the logic's own counts for the trim bench, once, when DONE rises
+  // (this wrapper is simulated only; the bench reads the line from its log)
+  always @(posedge done)
+    $display("calib_counts count_mim=%0d count_mos=%0d", u_logic.count_mim, u_logic.count_mos);
+
 endmodule

@@ -56,6 +56,40 @@ def test_sweep_visits_every_code_once():
     assert deck.rindex("alter vb4in dc = 1.8", 0, last) > deck.rindex("alter vb4in dc = 0", 0, last)
 
 
+# ---- the logic's clock ------------------------------------------------------------------
+
+def clock_lines(deck):
+    """Lines of a deck that name the node CLK."""
+    return [line for line in deck.splitlines() if "clk" in line.lower().split()
+            or "[clk]" in line.lower()]
+
+
+def test_event_clock_has_no_analog_source():
+    deck = trim.loop_deck(ENV)
+    assert "pulse(" not in deck.lower()
+    phase = float(deck.split("init_phase=")[1].split(")")[0])
+    # first rising edge at the analog clock's mid-level crossing, 5.1 ns
+    assert (0.5 - phase / 360) / 50e6 == pytest.approx(5.1e-9, abs=1e-12)
+    assert "freq_array=[50meg 50meg]" in deck
+    # the d_osc's buffer and the logic are all that touch CLK
+    users = [line.split()[0] for line in clock_lines(deck)]
+    assert users == ["Aclk", "Xlogic"]
+
+
+def test_analog_clock_reaches_the_logic_through_its_bridge():
+    deck = trim.loop_deck(ENV, "analog")
+    assert "Vclk   clka   0      pulse(0 1.8 5n 200p 200p 9.8n 20n)" in deck
+    assert "d_osc" not in deck
+    users = [line.split()[0] for line in clock_lines(deck)]
+    assert users == ["Aclk", "Xlogic"]
+    assert "in_low=0.9 in_high=0.9" in deck
+
+
+def test_unknown_clock_fails():
+    with pytest.raises(trim.BenchError):
+        trim.loop_deck(ENV, "pulse")
+
+
 def test_environment_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
@@ -65,10 +99,13 @@ def test_environment_outside_signoff_fails(monkeypatch):
 
 # ---- the loop's end ----------------------------------------------------------------
 
+LOGIC_LINE = "calib_counts count_mim=410 count_mos=408\n"
+
+
 def loop_log(done, err, bits=(0, 0, 0, 0, 1)):
     lines = [f"done_end = {done}", f"err_end = {err}", "idd_amp = -5.9e-03", "iref_max = 1.32",
              "t_done = 2.5e-05", "mim_low = 1.000e-05", "mim_high = 1.410e-05",
-             "mos_low = 2.000e-05", "mos_high = 2.408e-05"]
+             "mos_low = 2.000e-05", "mos_high = 2.408e-05", LOGIC_LINE.strip()]
     lines += [f"b{bit}_end = {1.8 * level}" for bit, level in enumerate(bits)]
     return "\n".join(lines) + "\n"
 
@@ -91,10 +128,59 @@ def test_loop_figures_of_a_finished_calibration():
     assert figures["idd_amp_ma"] == pytest.approx(5.9)
 
 
+def test_loop_figures_give_the_logic_counts_and_their_code(monkeypatch):
+    monkeypatch.setattr(trim, "package_constants", lambda: CONSTANTS)
+    figures = trim.loop_figures(loop_log(1.8, 0.0), 1.8)
+    assert (figures["n_mim_logic"], figures["n_mos_logic"]) == (410, 408)
+    # 8 x 195427 / 104947, as below
+    assert figures["k_logic"] == pytest.approx(14.89720, abs=1e-4)
+    # the ramps' own crossings, 410 and 408 counts apart, give the same here
+    assert figures["k_counts"] == pytest.approx(14.89720, abs=1e-4)
+
+
+def test_code_margin_known_answers():
+    assert trim.code_margin(12.23, 12.10) == pytest.approx(0.87)
+    assert trim.code_margin(11.90, 12.25) == pytest.approx(0.65)
+    # past one LSB the margin is negative
+    assert trim.code_margin(13.4, 12.1) == pytest.approx(-0.3)
+
+
+def test_loop_without_the_logic_counts_fails():
+    with pytest.raises(MeasureError):
+        trim.loop_figures(loop_log(1.8, 0.0).replace(LOGIC_LINE, ""), 1.8)
+
+
 def test_loop_with_a_lost_crossing_fails():
     text = loop_log(1.8, 0.0).replace("mos_high = 2.408e-05\n", "")
     with pytest.raises(MeasureError):
         trim.loop_figures(text, 1.8)
+
+
+# ---- the logic's own counts ------------------------------------------------------------
+
+def test_logic_counts_known_answer():
+    assert trim.logic_counts("t_done = 2.5e-05\n" + LOGIC_LINE + "b0_end = 0\n") == (410, 408)
+    # Icarus's line may follow ngspice's output on the same line
+    assert trim.logic_counts("Reference value :  2.74903e-05calib_counts count_mim=446 count_mos=413\n") == (446, 413)
+
+
+@pytest.mark.parametrize("line", [
+    "calib_counts count_mim=x count_mos=408\n",          # unknown bits from Icarus
+    "calib_counts count_mim=410\n",                      # cut short
+    "calib_counts count_mim=410 count_mos=408 extra\n",
+    "calib_counts count_mos=408 count_mim=410\n",        # swapped
+    "calib_counts count_mim=-410 count_mos=408\n",
+])
+def test_logic_counts_refuse_a_garbled_line(line):
+    with pytest.raises(MeasureError):
+        trim.logic_counts("t_done = 2.5e-05\n" + line)
+
+
+def test_logic_counts_refuse_a_missing_or_repeated_line():
+    with pytest.raises(MeasureError):
+        trim.logic_counts("t_done = 2.5e-05\ncount_mim = 410\n")
+    with pytest.raises(MeasureError):
+        trim.logic_counts(LOGIC_LINE + LOGIC_LINE)
 
 
 # ---- the code before rounding ---------------------------------------------------------

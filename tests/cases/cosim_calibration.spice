@@ -13,7 +13,13 @@
 
 * ---- supply, clock and controls ----------------------------------------------
 Vdd    vdd   0  {vdd}
-Vclk   clk   0  pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+* the logic's clock in the event domain, as the trim bench's: 50 MHz, first
+* rising edge at 10.1 ns, through 10 ps of buffer
+Aosc   0       clk_osc  clock_osc
+Aclk   clk_osc clk      clock_delay
+.model clock_osc d_osc (cntl_array=[-1 1] freq_array=[50meg 50meg] duty_cycle=0.5
++                       init_phase=-1.8)
+.model clock_delay d_buffer (rise_delay=10p fall_delay=10p)
 Vrstn  rstn  0  pwl(0 0 203n 0 203.2n {vdd})
 Vcal   cal   0  {vdd}
 
