@@ -77,6 +77,19 @@ model-sweep: setup
 	$(PYTHON) benches/logic.py --sweep doc/model_sweep.csv
 	$(PYTHON) scripts/model_sweep_plot.py doc/model_sweep.csv doc/model_sweep.png
 
+# ---- the trim bench's event clock against its former analog clock, outside CI ------
+# Both clocks at the five locked corners (signoff/clock/clock.toml), then the
+# comparison; the table is recorded in doc/notes/trim-event-clock.md.
+.PHONY: clock-check
+CLOCK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CLOCK_JOBS    ?= 3
+
+clock-check: logic layout
+	rm -rf build/clock
+	signoff sim signoff/clock/clock.toml trim_analog --corner $(CLOCK_CORNERS) --samples 0 -j $(CLOCK_JOBS) --out build/clock/analog
+	signoff sim signoff/clock/clock.toml trim_event --corner $(CLOCK_CORNERS) --samples 0 -j $(CLOCK_JOBS) --out build/clock/event
+	$(PYTHON) scripts/clock_check.py build/clock/analog/spec/trim_analog build/clock/event/spec/trim_event
+
 # ---- datasheet: tables and plots from the last sign-off run -----------------------
 # RUN names the run, e.g. make datasheet RUN="CI on a clean clone of commit abc1234"
 datasheet: setup
