@@ -10,14 +10,12 @@
 * output_delay: d_cosim runs Icarus once the analog step that holds a clock
 * edge is accepted. An output due less than the delay after that edge makes it
 * cut the step back to the edge, and when the solver then rejects the shorter
-* step, Icarus is asked to go back in time ("time reversal", a void run). With
-* half a clock period, longer than any step, no step is ever cut; every analog
-* event of the logic moves by one half period, the spacing of the two-edge
-* count, so the counts keep their phase. An adc_bridge clock puts each edge
-* just after a time point, where 10p suffices.
+* step, Icarus is asked to go back in time ("time reversal", a void run). A
+* delay longer than the deck's maximum step (2 ns) cuts no step. An adc_bridge
+* clock puts each edge just after a time point, where 10p suffices.
 
 .subckt calib_logic CLK RSTN CAL CMP CODE0 CODE1 CODE2 CODE3 CODE4 AMP_EN STM STS
-+ RST SELS REFH CMPEN DONE ERR VDD VSS output_delay=10.01n
++ RST SELS REFH CMPEN DONE ERR VDD VSS output_delay=2.01n
 
 * ---- CMP input load --------------------------------------------------------
 Xcmp_buffer  CMP VSS VSS VDD VDD cmp_buffered  sky130_fd_sc_hd__buf_2  $ the synchronizer's input cell

@@ -41,9 +41,9 @@ COUNTS_PER_SECOND = 2 * CLOCK_HZ
 # the analog clock's first mid-level crossing (its edge runs 5.0 to 5.2 ns)
 CLOCK_FIRST_RISE = 5.1e-9
 CLOCKS = ("event", "analog")
-# d_cosim's output delay on each clock (benches/calib_logic.spice): half a
-# period and 10 ps, or 10 ps as the analog clock always had
-OUTPUT_DELAY = {"event": "10.01n", "analog": "10p"}
+# d_cosim's output delay on each clock (benches/calib_logic.spice): 10 ps
+# over the maximum step, or 10 ps as the analog clock always had
+OUTPUT_DELAY = {"event": f"{(MAX_STEP + 10e-12) * 1e9:g}n", "analog": "10p"}
 PACKAGE = ROOT / "rtl/calib_constants_pkg.sv"
 M1_CURRENT = "@r.xtop.xls.rloss[i]"
 BITS = [f"B{bit}" for bit in range(5)]

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import clock_check  # noqa: E402
 
 ANALOG = {"code": "12", "n_mim": "446.86", "n_mos": "412.62", "n_mim_logic": "446", "n_mos_logic": "412",
-          "t_done_us": "26.0853", "idd_amp_ma": "5.7608", "f_peak_ghz": "4.003"}
+          "t_done_us": "26.0853", "idd_amp_ma": "5.7608", "iref_max_v": "1.31834", "f_peak_ghz": "4.003"}
 STATISTICS = "Total elapsed time (seconds) = 357.2\nTransient timepoints = {points}\n" \
              "Transient analysis time = {seconds}\n"
 
@@ -24,7 +24,7 @@ def write_run(folder, figures, points=49098, seconds=353.9):
 
 
 def runs(tmp_path, **event_changes):
-    event = ANALOG | {"t_done_us": "26.0953", "idd_amp_ma": "5.76081"} | event_changes
+    event = ANALOG | {"t_done_us": "26.0873", "idd_amp_ma": "5.76081"} | event_changes
     analog = write_run(tmp_path / "analog" / "tt", ANALOG)
     event = write_run(tmp_path / "event" / "tt", event, points=21325, seconds=151.6)
     return analog.parent, event.parent
@@ -35,10 +35,16 @@ def test_equal_runs_pass_with_their_table(tmp_path, capsys):
     assert clock_check.main([str(analog), str(event), "--corners", "tt"]) == 0
     out = capsys.readouterr().out
     assert "CLOCK CHECK PASS" in out
-    # 10 ns later, by the output delays, and the supply 0.00017% higher
-    assert "+10.0 ns" in out and "+0.0002%" in out
+    # 2 ns later, by the output delays, and the supply 0.00017% higher
+    assert "+2.0 ns |" in out and "+0.0002%" in out
     assert "| tt | event less analog | +0 |" in out
     assert "0.434 x" in out          # 21325 / 49098 time points
+
+
+def test_done_one_clock_later_passes_and_says_so(tmp_path, capsys):
+    analog, event = runs(tmp_path, t_done_us="26.1073")
+    assert clock_check.main([str(analog), str(event), "--corners", "tt"]) == 0
+    assert "+22.0 ns (1 clock)" in capsys.readouterr().out
 
 
 def test_shift_is_the_output_delays_difference():
@@ -53,7 +59,9 @@ def test_shift_is_the_output_delays_difference():
     {"n_mim": "448.0"},                    # more than one count
     {"n_mos_logic": "410"},
     {"t_done_us": "26.0853"},              # DONE not moved by the output delay
-    {"t_done_us": "26.1153"},              # one clock edge further
+    {"t_done_us": "26.0973"},              # half a clock further
+    {"t_done_us": "26.0673"},              # a clock earlier
+    {"t_done_us": "26.1473"},              # three clocks later, more than the two ramps
     {"idd_amp_ma": "5.7700"},              # 0.16% more supply
 ])
 def test_a_figure_out_of_its_bound_fails(tmp_path, changes, capsys):
