@@ -316,3 +316,142 @@ corners were closed. Each has a design note under ``doc/notes/``.
        tail unit, so the trip follows the balance level.
      - Rows cmp_delay, cmp_trip_margin, cmp_offset_diff at every corner
        and at the crossings (``doc/notes/corner-crossings.md``).
+
+4. Findings on the specification as built
+=========================================
+
+The landed design (every locked row met at the five corners and the 20
+samples with the core extracted) was reviewed by reading its files, by a
+clean-clone CI run, by the closed loop at crossings of the specification's
+ranges that the five corners do not pair, and by timing the calibration
+transient. The cases below are that review's. R4-4, R4-8, R4-9 and R4-10
+belong to the drawn blocks and the receiver modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4-1
+     - At a skewed-process crossing (fs, 1.89 V, 85 C, MIM low) the step
+       at the trimmed code read 0.599% against 0.6%. Every step follows the
+       unit as 1 + x (x near 0.18), and the referred step also falls about
+       9% from code 0 to code 31, because the input loop's drive falls with
+       frequency and pulls the gain peak hardest at the top of the range
+       (``rf-bank-step-code-slope.md``). The extremes of the 31 steps sit at
+       the ends of the code range, so scaling every step up would push
+       code 1's step past 1.0% at the cap-high corners.
+     - serious
+     - The cascode at 50 um (less drain junction on OUT, every step about
+       0.6% larger) and 25 fixed units (code 0's step back under 1.0%).
+       Over tt and the 22 crossings the step at the best code spans 0.615
+       to 0.975%, 2.5% and 2.6% inside the window's ends, and the 31 steps
+       0.606 to 0.993% (``rf-bank-step-centring.md``).
+     - Rows bank_step, step_min, step_max at the five corners; make
+       crossings with the closed loop at 23 corners, sf and fs included
+       (``corner-crossings.md``).
+   * - R4-2
+     - The code error was 1 LSB, its limit, at ss_hot and at two crossings,
+       with an untracked spread of 0.54 to 0.68 LSB: the junctions on OUT
+       and the on switches' resistance move with neither count.
+     - serious
+     - The cascode at 50 um takes 2.6 fF of junction off OUT at ss_hot
+       (``rf-cascode-drain-width.md``); the off slices' parts without Ron
+       leave nothing to win (the pull-up is the least pfet, the D wiring
+       does not move with the corner). The trim bench prints the code's
+       margin from the logic's own counts (code_margin_lsb).
+     - Rows cal_code, cal_code_mismatch; untracked_lsb and junction_share
+       on the pending list with their attempts; the datasheet's margin
+       table at every corner and crossing.
+   * - R4-3
+     - A trim run took 6.5 minutes, 93% of it the calibration transient;
+       the analog 50 MHz clock, read only by the logic's adc_bridge, made
+       two thirds of its 47,000 time points (``trim-transient-profile.md``).
+     - serious
+     - The logic's clock in the event domain (a d_osc into d_cosim), and
+       d_cosim's output delay 10 ps over the 2 ns maximum step so that no
+       step is cut back to a clock edge (time reversals in Icarus
+       otherwise). 0.43 to 0.45 times the time points at every corner.
+     - ``make clock-check`` (``signoff/clock/clock.toml``): code, counts,
+       supply and t_done against the analog clock at the five corners
+       (``trim-event-clock.md``); CI time in the README.
+   * - R4-5
+     - The stretch IIP3 was taken at code 16 at every corner, up to 11 LSB
+       off the tank's centre at the MIM corners.
+     - minor
+     - The iip3 deck sweeps every code by AC, takes the code whose peak is
+       nearest 4.0 GHz and runs the two tones there; it prints the code.
+     - Row iip3 (stretch) at every corner, with code_used.
+   * - R4-6
+     - Over the 20 samples the supply spread 5.7% (sigma over mean): the
+       mirror's 2 by 1 um diode at 1 uA was the largest term.
+     - minor
+     - Both mirror ratios long (N0 and N1 at 1 by 8 um a finger, P0 and P1
+       at L = 2 um): 3.3% in a mismatch bench of 300 samples. The replica
+       (two of M1's fingers, 1.5 um2, 3.3% of M1's current) is the floor;
+       four fingers would meet 2.5% for about 210 uA more of mirror
+       current, past the 0.3 mA in which the planned idle mode keeps the
+       mirror live (``rf-mirror-matching.md``).
+     - Row idd_spread (sigma over mean of the trim bench's supply over the
+       20 samples, at most 2.5%), on the pending list with its attempts.
+   * - R4-7
+     - The datasheet's generated parts named a temporary folder of the run;
+       the README told four CI times in prose.
+     - minor
+     - The parts name the run and the configurations; the README has one
+       results table and its run; the CI times are in ``ci-time.md``.
+     - ``tests/test_datasheet.py``; read at review.
+   * - R4-11
+     - The step's arithmetic compared a linear change with a logarithmic
+       window and left out the trimmed code's own offset (about 2.3% of
+       the step an LSB).
+     - serious
+     - The centring is taken from the measured extremes at every corner
+       and crossing, as ratios to the window's ends; the unit stays at
+       2.65 um (the next size on Magic's grid takes 0.85% off every step,
+       more than the greatest step leaves).
+     - Rows bank_step, step_min, step_max; make crossings.
+   * - R4-12
+     - A narrower switch lowers x but raises Ron, whose term grows as its
+       square and widens the step's spread.
+     - serious
+     - The switch keeps its width; x is not lowered, since no part without
+       Ron on D is large enough to matter.
+     - Rows untracked_lsb, bank_step, step_min, step_max.
+   * - R4-13
+     - The margin left by the untracked spread left out the comparator's
+       window.
+     - minor
+     - The margin is read from the logic's own counts (CMP's edges on the
+       clock), so quantisation and the comparator are in it.
+     - The datasheet's margin table (section 6), trim.code_margin_lsb.
+   * - R4-14
+     - The plan's own figures missed the CI budget: 3.35 minutes a trim
+       run, four waves of eight and the flow after them.
+     - serious
+     - The cut of R4-3; a 5 ns maximum step (10,651 points) was not taken
+       because it moved the MOS ramp's crossings by 3.2 ns and the logic's
+       MOS count by one; a shorter hold after DONE and fewer sweep points
+       move the printed figures.
+     - CI time in the README with its run.
+   * - R4-15
+     - A recalibration for temperature returns the same code: the drift
+       comes from the junctions and switches, which neither count sees.
+     - minor
+     - No recalibrate mode in the logic. The drift is a datasheet figure.
+     - None yet: the drift bench comes with the receiver modes, not built.
+   * - R4-16
+     - A clock made in the event domain has no source impedance and no
+       analog edges, which the specification asks of the benches' clocks.
+     - minor
+     - Taken as a deviation: no analog block sees the clock (only the
+       logic's d_cosim reads it, and it read the analog clock's edges as
+       events through an adc_bridge anyway).
+     - ``make clock-check`` on commit ed5e4c1, CLOCK CHECK PASS at the five
+       corners: code equal, counts within one, supply within 0.0002%,
+       t_done 2 ns later (22 ns at ff_hot, a ramp end caught one edge
+       later) (``trim-event-clock.md``).
