@@ -81,7 +81,7 @@ other analog blocks are simulated as schematics with estimated wire loads.
    VDD ──┬──────────────┬────────────────┬──────────────┐
          Ld 2.0 nH      Rdeq 785 ohm     bank 5 bit     │
          └──────┬───────┴────────────────┴──── OUT ─────┴──► mixer input pair
-                M2 cascode, 60 um, L 0.25 um
+                M2 cascode, 50 um, L 0.25 um
    RFIN ─Lg 3.7 nH─ GX ─Cdc 3 pF─ G ─ M1, 300 um
                                   │   S ─ Ls 0.34 nH ─ VSS
                                   Rb 20 kohm ◄── VB ◄── biasmirror ◄── DUMP
@@ -92,7 +92,7 @@ other analog blocks are simulated as schematics with estimated wire loads.
    CMP ─► calibration logic (two-edge counts, watchdog, rounding search) ─► B0..B4, AMP_EN, timer controls
 
 The bank holds 31 identical slices (bit k has 2\ :sup:`k`), each a MIM unit
-with its own nfet_01v8 switch and pfet pull-up, and 24 fixed units. The MIM
+with its own nfet_01v8 switch and pfet pull-up, and 25 fixed units. The MIM
 reference is built from the same unit cell, drawn beside the bank in the same
 orientation. The comparator is a five-transistor OTA and an inverter, and the
 reference level switches from VL to VH at the first crossing, so that its

@@ -15,7 +15,7 @@ stays within 3% of 4.0 GHz at every corner.
  VDD ──┬──────────────┬────────────────┬──────────────┐
        Ld 2.0 nH      Rdeq 785 ohm     bank 5 bit     │
        └──────┬───────┴────────────────┴──── OUT ─────┴──► mixer input pair
-              M2 cascode, 60 um, L 0.25 um
+              M2 cascode, 50 um, L 0.25 um
  RFIN ─Lg 3.7 nH─ GX ─Cdc 3 pF─ G ─ M1, 300 um
                                 │   S ─ Ls 0.34 nH ─ VSS
                                 Rb 20 kohm ◄── VB ◄── biasmirror ◄── DUMP
@@ -34,7 +34,7 @@ bank and the reference pair), laid out by `layout/core.tcl`.
 |--------------|---------------------------------------------------------------|----------|
 | `core`       | GX S OUT VB TMIM TMOS B0..B4 VDD VSS                           | `lna`, `bank` and `refpair`, drawn |
 | `lna`        | GX S OUT VB VDD VSS                                            | M1, M2, Cdc, Rb, Rdeq |
-| `bank`       | OUT B0 B1 B2 B3 B4 VDD VSS                                     | 31 identical slices (bit k has 2^k), each a MIM unit, an nfet switch and a pfet pull-up; 24 fixed units; bit-line decoupling |
+| `bank`       | OUT B0 B1 B2 B3 B4 VDD VSS                                     | 31 identical slices (bit k has 2^k), each a MIM unit, an nfet switch and a pfet pull-up; 25 fixed units; bit-line decoupling |
 | `refpair`    | TMIM TMOS VSS                                                  | 10 pF MIM (the bank's unit cell) and 10 pF nfet-gate references |
 | `coils`      | A B (parameter l)                                              | L with series R, Q = 10 at 4 GHz |
 | `biasmirror` | IIN VB EN VDD VSS                                              | input diode, two-stage ratio, replica of M1 |
