@@ -350,7 +350,11 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
        0.6% larger) and 25 fixed units (code 0's step back under 1.0%).
        Over tt and the 22 crossings the step at the best code spans 0.615
        to 0.975%, 2.5% and 2.6% inside the window's ends, and the 31 steps
-       0.606 to 0.993% (``rf-bank-step-centring.md``).
+       0.606 to 0.993% (``rf-bank-step-centring.md``). In the closed loop
+       the step at the trimmed code spans 0.605 to 0.971% (a code one LSB
+       above the best at the hot cap-low crossings), so it is not centred;
+       the 31 steps' extremes, already centred, bound any further scaling.
+       On the pending list (margins:step_centring) with its attempts.
      - Rows bank_step, step_min, step_max at the five corners; make
        crossings with the closed loop at 23 corners, sf and fs included
        (``corner-crossings.md``).
