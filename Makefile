@@ -22,20 +22,31 @@ all: logic
 
 # ---- Python packages that the benches and tests import ----------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest pytest-xdist numpy matplotlib
 
 # ---- main job: the closed loop at typical ----------------------------------------
 trim: setup logic layout
 	signoff sim signoff/toplark.toml trim --corner tt --samples 0
 
 # ---- tests and sign-off ---------------------------------------------------------------
-test: setup logic layout extract constants test-python test-logic signoff pending
+# The block runs, the pytest tests and the Icarus testbench are independent, so
+# they run side by side; the testbench image is built first, because a pytest
+# test builds it too. The configurations' sign-off runs also run side by side,
+# each in its own build/signoff folder, and their logs are printed in turn.
+test: setup logic layout extract build/rtl/calib_logic_tb.vvp
+	$(MAKE) --no-print-directory -j3 constants test-python test-logic
+	$(MAKE) --no-print-directory signoff pending
 
 test-python: logic
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 --dist loadfile tests
 
 signoff: logic layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+	  cat build/$$name.signoff.log; [ "$$(cat build/$$name.signoff.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

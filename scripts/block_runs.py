@@ -29,6 +29,7 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -283,23 +284,34 @@ def simulator_settings(work):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
+CAPS = ("nominal", "high_reshigh", "high_reslow", "low_reshigh", "low_reslow")
+
+
+def cap_runs(work, cap):
+    """The runs of one passive corner, each in the corner's own folder."""
+    folder = work / cap
+    folder.mkdir(parents=True, exist_ok=True)
+    env = environment(folder, cap)
+    found = {"unit": unit_capacitance(env, folder), "peaks": trim.run_sweep(env, folder),
+             "count": ramp_count(env, folder, "STM", 0)}
+    if cap == "nominal":
+        found["nmos0"] = ramp_count(env, folder, "STS", 1)
+        found["mos"] = mos_capacitance(environment(folder, cap, extracted=False), folder)
+        found["alpha"] = tank_slope(env, folder)
+    return found
+
+
 def main(out):
     work = ROOT / "build/constants/runs"
     simulator_settings(work)
-    figures = {}
-    peaks, units, counts = {}, {}, {}
-    for cap in ("nominal", "high_reshigh", "high_reslow", "low_reshigh", "low_reslow"):
-        folder = work / cap
-        folder.mkdir(parents=True, exist_ok=True)
-        env = environment(folder, cap)
-        units[cap] = unit_capacitance(env, folder)
-        peaks[cap] = trim.run_sweep(env, folder)
-        counts[cap] = ramp_count(env, folder, "STM", 0)
-        if cap == "nominal":
-            figures["nmos0"] = ramp_count(env, folder, "STS", 1)
-            mos = mos_capacitance(environment(folder, cap, extracted=False), folder)
-            alpha = tank_slope(env, folder)
-    figures["nmim0"] = counts["nominal"]
+    # the passive corners are independent runs: one process each
+    with ProcessPoolExecutor(max_workers=len(CAPS)) as pool:
+        runs = dict(zip(CAPS, pool.map(cap_runs, [work] * len(CAPS), CAPS)))
+    units = {cap: runs[cap]["unit"] for cap in CAPS}
+    peaks = {cap: runs[cap]["peaks"] for cap in CAPS}
+    counts = {cap: runs[cap]["count"] for cap in CAPS}
+    mos, alpha = runs["nominal"]["mos"], runs["nominal"]["alpha"]
+    figures = {"nmos0": runs["nominal"]["nmos0"], "nmim0": counts["nominal"]}
     # m as the logic reads it, Nmim/Nmim0 - 1: the reference's own wiring and
     # switches dilute the unit cell's m by about 2%
     spreads = {side: (counts[f"{side}_reshigh"] + counts[f"{side}_reslow"]) / 2 / counts["nominal"] - 1
