@@ -11,11 +11,11 @@
 * edge is accepted. An output due less than the delay after that edge makes it
 * cut the step back to the edge, and when the solver then rejects the shorter
 * step, Icarus is asked to go back in time ("time reversal", a void run). A
-* delay longer than the deck's maximum step (2 ns) cuts no step. An adc_bridge
+* delay longer than the deck's maximum step (4 ns) cuts no step. An adc_bridge
 * clock puts each edge just after a time point, where 10p suffices.
 
 .subckt calib_logic CLK RSTN CAL CMP CODE0 CODE1 CODE2 CODE3 CODE4 AMP_EN STM STS
-+ RST SELS REFH CMPEN DONE ERR VDD VSS output_delay=2.01n
++ RST SELS REFH CMPEN DONE ERR VDD VSS output_delay=4.01n
 
 * ---- CMP input load --------------------------------------------------------
 Xcmp_buffer  CMP VSS VSS VDD VDD cmp_buffered  sky130_fd_sc_hd__buf_2  $ the synchronizer's input cell

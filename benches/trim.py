@@ -29,7 +29,10 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_
 CENTRE = 4.0e9
 CODES = range(32)
 LOOP_END = 40e-6
-MAX_STEP = 2e-9            # 5 ns moved the MOS ramp by 3 ns (doc/notes/trim-event-clock.md)
+# maximum step on each clock: 4 ns kept the ramps' crossings within 0.01 count
+# of 2 ns at the five corners, 5 ns moved the MOS ramp by 3 ns; the analog
+# clock keeps the bench's former 2 ns (doc/notes/trim-event-clock.md)
+MAX_STEP = {"event": 4e-9, "analog": 2e-9}
 AMPLIFY = 3e-6
 SOURCE_OHMS = 50.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -43,7 +46,7 @@ CLOCK_FIRST_RISE = 5.1e-9
 CLOCKS = ("event", "analog")
 # d_cosim's output delay on each clock (benches/calib_logic.spice): 10 ps
 # over the maximum step, or 10 ps as the analog clock always had
-OUTPUT_DELAY = {"event": f"{(MAX_STEP + 10e-12) * 1e9:g}n", "analog": "10p"}
+OUTPUT_DELAY = {"event": f"{(MAX_STEP['event'] + 10e-12) * 1e9:g}n", "analog": "10p"}
 PACKAGE = ROOT / "rtl/calib_constants_pkg.sv"
 M1_CURRENT = "@r.xtop.xls.rloss[i]"
 BITS = [f"B{bit}" for bit in range(5)]
@@ -126,7 +129,7 @@ set num_threads=1
 option klu
 save v(done) v(err) v(iref) v(stm) v(sts) v(xtop.ramp) i(vdd) {' '.join(f'v({node})' for node in BITS)}
 stop when v(done) > {env['vdd'] / 2}
-tran 2n {LOOP_END:g} 0 {MAX_STEP:g}
+tran 2n {LOOP_END:g} 0 {MAX_STEP[clock]:g}
 let run_end = time[length(time) - 1] + {AMPLIFY:g}
 let amp_from = run_end - 2e-6
 let amp_at = run_end - 1e-7

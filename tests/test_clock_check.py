@@ -24,7 +24,7 @@ def write_run(folder, figures, points=49098, seconds=353.9):
 
 
 def runs(tmp_path, **event_changes):
-    event = ANALOG | {"t_done_us": "26.0873", "idd_amp_ma": "5.76081"} | event_changes
+    event = ANALOG | {"t_done_us": "26.0893", "idd_amp_ma": "5.76081"} | event_changes
     analog = write_run(tmp_path / "analog" / "tt", ANALOG)
     event = write_run(tmp_path / "event" / "tt", event, points=21325, seconds=151.6)
     return analog.parent, event.parent
@@ -35,16 +35,16 @@ def test_equal_runs_pass_with_their_table(tmp_path, capsys):
     assert clock_check.main([str(analog), str(event), "--corners", "tt"]) == 0
     out = capsys.readouterr().out
     assert "CLOCK CHECK PASS" in out
-    # 2 ns later, by the output delays, and the supply 0.00017% higher
-    assert "+2.0 ns |" in out and "+0.0002%" in out
+    # 4 ns later, by the output delays, and the supply 0.00017% higher
+    assert "+4.0 ns |" in out and "+0.0002%" in out
     assert "| tt | event less analog | +0 |" in out
     assert "0.434 x" in out          # 21325 / 49098 time points
 
 
 def test_done_one_clock_later_passes_and_says_so(tmp_path, capsys):
-    analog, event = runs(tmp_path, t_done_us="26.1073")
+    analog, event = runs(tmp_path, t_done_us="26.1093")
     assert clock_check.main([str(analog), str(event), "--corners", "tt"]) == 0
-    assert "+22.0 ns (1 clock)" in capsys.readouterr().out
+    assert "+24.0 ns (1 clock)" in capsys.readouterr().out
 
 
 def test_shift_is_the_output_delays_difference():
