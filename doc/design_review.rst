@@ -377,9 +377,12 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
        two thirds of its 47,000 time points (``trim-transient-profile.md``).
      - serious
      - The logic's clock in the event domain (a d_osc into d_cosim), and
-       d_cosim's output delay 10 ps over the 2 ns maximum step so that no
-       step is cut back to a clock edge (time reversals in Icarus
-       otherwise). 0.43 to 0.45 times the time points at every corner.
+       d_cosim's output delay 10 ps over the maximum step so that no step
+       is cut back to a clock edge (time reversals in Icarus otherwise):
+       0.43 to 0.45 times the time points at every corner; then a 4 ns
+       maximum step on the event clock (ramp crossings within 0.01 count
+       of 2 ns, code and supply equal at the five corners), about 0.3
+       times the analog clock's points in all.
      - ``make clock-check`` (``signoff/clock/clock.toml``): code, counts,
        supply and t_done against the analog clock at the five corners
        (``trim-event-clock.md``); CI time in the README.
@@ -437,10 +440,12 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
      - The plan's own figures missed the CI budget: 3.35 minutes a trim
        run, four waves of eight and the flow after them.
      - serious
-     - The cut of R4-3; a 5 ns maximum step (10,651 points) was not taken
-       because it moved the MOS ramp's crossings by 3.2 ns and the logic's
-       MOS count by one; a shorter hold after DONE and fewer sweep points
-       move the printed figures.
+     - The cut of R4-3, with a 4 ns maximum step; 5 ns (10,651 points)
+       was not taken because it moved the MOS ramp's crossings by 3.2 ns
+       and the logic's MOS count by one; a shorter hold after DONE and
+       fewer sweep points move the printed figures. The block runs run one
+       process a passive corner, the tests beside them, and both
+       configurations' sign-off runs side by side.
      - CI time in the README with its run.
    * - R4-15
      - A recalibration for temperature returns the same code: the drift

@@ -15,9 +15,11 @@ the comparison below only.
   10 ps, the delay of the adc_bridge it replaces, takes it to the logic's
   clock input. No analog block reads the clock: in the loop deck, `CLK`
   reaches `Xlogic` alone, and inside `calib_logic` only d_cosim reads it.
-- d_cosim's output delay is 2.01 ns, 10 ps over the transient's 2 ns maximum
-  step (`output_delay` of `calib_logic`; the analog clock keeps 10 ps).
-- The maximum step stays 2 ns and the run still stops 3 us after DONE.
+- d_cosim's output delay is 4.01 ns, 10 ps over the transient's 4 ns maximum
+  step (`output_delay` of `calib_logic`; the analog clock keeps 10 ps and
+  2 ns). The comparison below was run with 2 ns and 2.01 ns; the last section
+  shows 4 ns against 2 ns on the event clock.
+- The run still stops 3 us after DONE.
 
 ## Deviation from the specification
 
@@ -117,3 +119,40 @@ load rising to 5 to 7, 7 minutes 46 seconds. The first profile run of the
 analog clock took 4 minutes 12 seconds on the machine idle
 (`doc/notes/trim-transient-profile.md`); at that speed the event clock's run
 comes to about 2 minutes.
+
+## The maximum step on the event clock
+
+With the output delay longer than the maximum step, the step no longer has to
+stay at 2 ns for d_cosim's sake. The trim bench was run at the five locked
+corners with the event clock and a maximum step of 3 ns and of 4 ns (output
+delay 3.01 and 4.01 ns), each in a copy of commit f4eaf0f (`signoff sim
+signoff/toplark.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples
+0 -j 5`, both copies at once), and compared with the same bench at 2 ns in
+CI's run on commit 377e1a2 (the same benches, circuits and logic):
+
+| corner | step | code | n_mim | n_mos | n_mim_logic | n_mos_logic | t_done (us) | idd_amp (mA) | loop points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 ns | 11 | 446.864 | 412.619 | 447 | 413 | 26.0472 | 5.60884 | 21452 |
+| tt | 3 ns | 11 | 446.864 | 412.614 | 447 | 413 | 26.0482 | 5.60884 | 16705 |
+| tt | 4 ns | 11 | 446.864 | 412.612 | 447 | 413 | 26.0492 | 5.60884 | 14325 |
+| ss_cold | 2 ns | 4 | 523.486 | 414.632 | 524 | 415 | 28.0473 | 5.21734 | 21966 |
+| ss_cold | 3 ns | 4 | 523.486 | 414.626 | 524 | 415 | 28.0483 | 5.21734 | 16842 |
+| ss_cold | 4 ns | 4 | 523.486 | 414.633 | 523 | 415 | 28.0493 | 5.21735 | 14325 |
+| ss_hot | 2 ns | 21 | 378.684 | 409.181 | 379 | 410 | 23.9873 | 5.62974 | |
+| ss_hot | 3 ns | 21 | 378.684 | 409.178 | 379 | 410 | 23.9883 | 5.62974 | |
+| ss_hot | 4 ns | 21 | 378.683 | 409.184 | 379 | 410 | 23.9893 | 5.62974 | |
+| ff_cold | 2 ns | 21 | 378.752 | 416.399 | 379 | 416 | 23.6472 | 5.70366 | |
+| ff_cold | 3 ns | 21 | 378.752 | 416.399 | 378 | 416 | 23.6482 | 5.70366 | |
+| ff_cold | 4 ns | 21 | 378.751 | 416.399 | 378 | 416 | 23.6492 | 5.70366 | |
+| ff_hot | 2 ns | 4 | 524.236 | 410.687 | 524 | 411 | 28.9472 | 5.80231 | 22699 |
+| ff_hot | 3 ns | 4 | 524.237 | 410.687 | 524 | 411 | 28.9482 | 5.80231 | 17454 |
+| ff_hot | 4 ns | 4 | 524.236 | 410.678 | 524 | 411 | 28.9492 | 5.80231 | 14832 |
+
+The code and the supply are the same at every corner, the ramps' crossings
+(n_mim, n_mos) move by at most 0.009 count, and DONE moves by the output
+delay. The logic's counts move by one at ff_cold (MIM, 378.75 unquantised)
+and at ss_cold with 4 ns (MIM, 523.49): the output delay shifts the ramps
+against the clock's edges, as in the comparison above. The bench takes 4 ns
+on the event clock, which cuts the loop's time points by another third; the
+analog clock keeps its 2 ns, so that `make clock-check` still compares
+against the bench as it was.
