@@ -398,7 +398,8 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
        mirror's 2 by 1 um diode at 1 uA was the largest term.
      - minor
      - Both mirror ratios long (N0 and N1 at 1 by 8 um a finger, P0 and P1
-       at L = 2 um): 3.3% in a mismatch bench of 300 samples. The replica
+       at L = 2 um): 3.3% in a mismatch bench of 300 samples, 3.93% over
+       the 20 trim samples (CI on commit 8c3e131). The replica
        (two of M1's fingers, 1.5 um2, 3.3% of M1's current) is the floor;
        four fingers would meet 2.5% for about 210 uA more of mirror
        current, past the 0.3 mA in which the planned idle mode keeps the

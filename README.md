@@ -54,125 +54,118 @@ one bank step follows.
 
 ## 2. Results
 
-The figures below are from `.ci/run` on a clean clone of commit 6be2725
-(`signoff run` on both configurations, its `spec/table.md`), at the five
-locked corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at
-1.89 V; -40 C and 85 C, each paired with the MIM high or low corner) and, for
-the mismatch row, 20 fixed-seed samples at tt. Every trim, stab, iip3 and
-model figure is taken with the drawn core extracted (capacitance only) and
-the other blocks as schematics with estimated wire loads. signoff's own table
+The figures below are from `.ci/run` on a clean clone of commit 8c3e131, on
+8 cores with an empty HOME (`signoff run` on both configurations). It took
+25 minutes 31 seconds, under the 30 minutes that CI aims at; the history of
+CI's time is in `doc/notes/ci-time.md`. The rows are judged at the five locked
+corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at 1.89 V;
+-40 C and 85 C, each paired with the MIM high or low corner) and, for the
+mismatch rows, 20 fixed-seed samples at tt. Every trim, stab, iip3 and model
+figure is taken with the drawn core extracted (capacitance only) and the
+other blocks as schematics with estimated wire loads; signoff's own table
 labels such a row "on the schematic", because not every block of the bench is
-drawn. The rf figures are from the schematic lna and bank (a block bench for
-the junctions and currents that an extracted netlist cannot show by device
-name). The datasheet (`doc/datasheet.rst`) gives every row with its typical
-and worst figure and its source, from the same run.
+drawn. The rf, timer and comparator figures are from block benches on the
+schematic blocks. The following table gives every row, the specification's
+first, then the design's own (the design-review findings,
+`doc/design_review.rst`) and the drawn core's.
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS: zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match, the step bench on
-the extracted core, the wiring row and the planted missing via (caught by
-LVS). `signoff run signoff/toplark.toml` ends SIGNOFF OPEN. Every row of the
-specification is met, and the two rows that miss are the project's own,
-on the pending list with their attempts.
+| row | limit | typical | worst | at | from | status |
+|---|---|---|---|---|---|---|
+| `f_peak` | 3.88 to 4.12 GHz | 4.005 | 3.981 | ss_hot | extracted core | met |
+| `gain_4g` | at least 8 dB | 23.52 | 21.73 | ss_hot | extracted core | met |
+| `bw_3db` | at least 700 MHz | 876.1 | 798.1 | ss_cold | extracted core | met |
+| `s11_4g` | at most -7 dB | -12.22 | -10.44 | ff_hot | extracted core | met |
+| `nf_4g` | at most 5.5 dB | 2.235 | 2.866 | ss_hot | extracted core | met |
+| `cal_code` | at most 1 LSB | 0 | 1 | ss_hot | extracted core | met |
+| `cal_code_mismatch` | at most 1 LSB |  | 0 | every sample | extracted core | met |
+| `idd_amp` | at most 8 mA | 5.609 | 5.609 | tt | extracted core | met |
+| `bank_step` | 0.6 to 1 % | 0.7827 | 0.6128 | ss_hot | extracted core | met |
+| `loop_tt` | 3.88 to 4.12 GHz | 4.005 | 4.005 | tt | extracted core | met |
+| `loop_done` | at least 1 | 1 | 1 | every corner | extracted core | met |
+| `stability` | at least 1 | 1.005 | 1.004 | ff_cold | extracted core | met |
+| `model_fc` | at most 1.5 % | 0.1796 | 0.2153 | ff_hot | model | met |
+| `logic_bench` | at most 0 | 0 | 0 | tt | logic bench | met |
+| `logic_reset` | at most 0 | 0 | 0 | tt | logic bench | met |
+| `flow_setup` | at least 0 ns | 1.264 | 1.264 | tt | flow | met |
+| `flow_hold` | at least 0 ns | 0.1048 | 0.1048 | tt | flow | met |
+| `flow_violations` | at most 0 | 0 | 0 | tt | flow | met |
+| `nf_4g_stretch` | at most 4.5 dB | 2.235 | 2.866 | ss_hot | extracted core | stretch, met |
+| `iip3` | at least -12 dBm | -0.5086 | -2.798 | ss_hot | extracted core | stretch, met |
+| `m1_on` | at least 3000 uA | 5369 | 4984 | ss_cold | extracted core | met |
+| `iref_peak` | at most 1.6 V | 1.32 | 1.322 | ss_hot | extracted core | met |
+| `timer_tmim_reach` | at least 1.35 V | 1.438 | 1.415 | ss_cold | schematic | met |
+| `timer_tmos_reach` | at least 1.35 V | 1.437 | 1.435 | ss_cold | schematic | met |
+| `timer_ramp_reach` | at least 1.35 V | 1.438 | 1.436 | ss_cold | schematic | met |
+| `timer_vref_reach` | at least 1.35 V | 1.45 | 1.45 | ss_hot | schematic | met |
+| `timer_leak_mim` | at most 1 nA | 0.005131 | 0.01585 | ff_hot | schematic | met |
+| `timer_leak_mos` | at most 1 nA | 0.006118 | 0.01624 | ff_hot | schematic | met |
+| `cmp_offset_diff` | at most 0.5 mV | 0.021 | 0.035 | ss_cold | schematic | met |
+| `cmp_delay_diff` | at most 2 ns | 0.499 | 0.777 | ss_cold | schematic | met |
+| `cmp_current` | at most 20 uA | 10.53 | 13.86 | ff_hot | schematic | met |
+| `cmp_trip_margin` | at least 100 mV | 411.9 | 232.4 | ff_hot | schematic | met |
+| `cmp_delay` | at most 40 ns | 24.24 | 24.82 | ss_hot | schematic | met |
+| `timer_hold_tmim` | at most 10 mV | 0.0001063 | 0.0001676 | ss_hot | schematic | met |
+| `timer_hold_tmos` | at most 10 mV | 0.000897 | 0.001013 | ff_hot | schematic | met |
+| `timer_hold_dump` | at least 0.95 uA | 0.9959 | 0.9956 | ss_cold | schematic | met |
+| `timer_hold_vb` | at most 1 mV | 0 | 0 | every corner | schematic | met |
+| `idd_spread` | at most 0.025 |  | 0.03932 | tt, sigma/mean of 20 samples | extracted core | unmet, pending |
+| `junction_share` | at most 2.5 % | 2.846 | 3.815 | ss_hot | schematic | unmet, pending |
+| `untracked_lsb` | at most 0.3 LSB | 0.1229 | 0.5903 | ff_cold | extracted core | unmet, pending |
+| `step_min` | at least 0.6 % | 0.7448 | 0.6094 | ff_cold | extracted core | met |
+| `step_max` | at most 1 % | 0.8143 | 0.9814 | ff_hot | extracted core | met |
+| `code0_range` | at least 4.12 GHz |  | 4.169 | ff_hot | extracted core | met |
+| `code31_range` | at most 3.88 GHz |  | 3.78 | ff_cold | extracted core | met |
+| `mixer_pair_current` | 450 to 550 uA | 499.9 | 493.2 | ss_cold | schematic | met |
+| `mixer_tail_margin` | at least 50 mV | 157.2 | 88.04 | ss_hot | schematic | met |
+| `stab_band_c00` | at least 1 | 1.056 | 1.044 | ff_cold | extracted core | met |
+| `stab_band_c16` | at least 1 | 1.06 | 1.045 | ff_cold | extracted core | met |
+| `stab_band_c31` | at least 1 | 1.061 | 1.045 | ff_cold | extracted core | met |
+| `kick_decay` | at most 0.5 | 0.08499 | 0.1148 | ss_cold | extracted core | met |
+| `core_step` | 0.6 to 1 % | 0.783 | 0.6185 | ff_cold | extracted core | met |
+| `core_out_wiring` | at most 63 fF | 42.76 | 42.76 | every corner | extracted core | met |
 
-The specification's rows are given in the following table.
+`signoff run signoff/core.toml` ends SIGNOFF PASS (zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, core_step and
+core_out_wiring on the extracted core, the missing via caught by LVS).
+`signoff run signoff/toplark.toml` ends SIGNOFF OPEN: every row of the
+specification is met, and the three rows that miss are the design's own, on
+the pending list with their attempts (`signoff/pending`). All four planted
+faults are caught: the steering gate's pfet on the nfet's phase fails
+timer_leak_mim, bank bit 3 built with 4 slices fails model_fc (2.34 to 2.70%
+at the five corners), the missing via fails the core's LVS, and the MOS
+count's weight with its sign flipped fails logic_bench (119 failed checks).
 
-| row | limit | worst | where | range over the corners | status |
-|---|---|---|---|---|---|
-| f_peak, gain peak after trim | 3.88 to 4.12 GHz | 3.978 GHz | ss_hot | 3.978 to 4.006 | met |
-| loop_tt, gain peak after the closed loop at tt | 3.88 to 4.12 GHz | 4.003 GHz | tt | | met |
-| loop_done, calibration ran to amplify mode | 1 | 1 | | 1 at every corner | met |
-| gain_4g, gain at 4.0 GHz | >= 8 dB | 22.4 dB | ss_hot | 22.4 to 25.9 | met |
-| bw_3db, -3 dB bandwidth | >= 700 MHz | 803 MHz | ss_cold | 803 to 971 | met |
-| s11_4g | <= -7 dB | -11.0 dB | ff_hot | -14.1 to -11.0 | met |
-| nf_4g, noise figure from .noise | <= 5.5 dB | 2.75 dB | ss_hot | 1.49 to 2.75 | met (stretch 4.5 dB met) |
-| cal_code, code against the best-centring code | <= 1 LSB | 1 LSB | ss_hot | 0 to 1 | met |
-| cal_code_mismatch, 20 samples at tt | <= 1 LSB | 0 LSB | | 0 in every sample | met |
-| idd_amp, amplify-mode supply at tt | <= 8 mA | 5.76 mA | tt | | met |
-| bank_step, step at the trimmed code | 0.6 to 1.0% | 0.606% | ss_hot | 0.606 to 0.949 | met |
-| core_step, step on the extracted core alone | 0.6 to 1.0% | 0.62% | ss_hot | 0.62 to 0.96 | met |
-| stability, least mu 0.1 to 20 GHz | >= 1 | 1.0042 | ff_cold | 1.0042 to 1.0056 | met |
-| model_fc, model centre against the transistors, codes 8, 16, 24 | <= 1.5% | 0.22% | ff_hot | 0.14 to 0.22 | met |
-| logic_bench, failed checks of the logic bench around the model | 0 | 0 | | | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
-| flow_setup, worst setup slack, slow and fast, 5% derate | >= 0 ns | 1.263 ns | slow | | met |
-| flow_hold, worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.119 ns | fast | | met |
-| flow_violations, detailed-route violations | 0 | 0 | | | met |
-| iip3 (stretch, extracted core, code 16) | >= -12 dBm | -1.9 dBm | ss_hot | -1.9 to 0.2 | met |
+The code's margin (one less the distance of the logic's own code before
+rounding from the best-centring code) is at least 0.54 LSB at the five
+corners and 0.21 LSB over the 23 corners of `make crossings`, where every
+locked row also holds (`doc/notes/corner-crossings.md`, on commit c2ddff7).
+The step at the trimmed code there spans 0.605 to 0.971%, not centred in its
+window (pending, `margins:step_centring`). At typical the closed loop
+(`make trim`) picks code 11, which is also the best-centring code. The
+datasheet (`doc/datasheet.rst`) gives every row with its source, the code's
+margin at every corner and crossing, and the calibration's floor, from the
+same runs.
 
-All four planted faults are caught: the steering gate's pfet on the nfet's
-phase fails timer_leak_mim, bank bit 3 built with 4 slices fails model_fc
-(2.37 to 2.74% at the five corners), the missing via fails the core's LVS,
-and the MOS count's weight with its sign flipped fails logic_bench (126
-failed checks).
-
-The project's own rows cover the design-review findings
-(`doc/design_review.rst`). All are met except two, which are on the pending
-list with their attempts: the junction share of the tank on the schematic
-blocks (4.29% at ss_hot against a budget of 2.5%) and the untracked spread,
-the part of the code error that neither reference sees (0.64 LSB at ff_cold
-against 0.30). Section 6 of the datasheet gives that spread at every corner.
-
-| row | limit | worst | where |
-|---|---|---|---|
-| m1_on, M1's drain current (DR-1) | >= 3000 uA | 5077 uA | ss_cold |
-| iref_peak, IREF during calibration (DR-8) | <= 1.6 V | 1.322 V | ss_hot |
-| timer_*_reach, TMIM, TMOS, RAMP, VREF (DR-2) | >= 1.35 V | 1.415 V | ss_cold |
-| timer_leak_mim, timer_leak_mos | <= 1 nA | 0.016 nA | ff_hot |
-| timer_hold_* in amplify mode with STM and STS driven high (R3-5) | TMIM, TMOS <= 10 mV; dump >= 0.95 uA; VB <= 1 mV | 0.001 mV; 0.997 uA; 0 mV | |
-| cmp_offset_diff (DR-7) | <= 0.5 mV | 0.035 mV | ss_cold |
-| cmp_delay_diff (DR-7) | <= 2 ns | 0.78 ns | ss_cold |
-| cmp_delay | <= 40 ns | 24.8 ns | ss_hot |
-| cmp_trip_margin (R3-12) | >= 100 mV | 232 mV | ff_hot |
-| cmp_current | <= 20 uA | 13.9 uA | ff_hot |
-| step_min, step_max, every one of the 31 steps (R3-2, R3-10) | 0.6 to 1.0% | 0.609%, 0.982% | ss_hot, ff_hot |
-| code0_range at the cap-high corners (R3-10) | >= 4.12 GHz | 4.211 GHz | ff_hot |
-| code31_range at the cap-low corners | <= 3.88 GHz | 3.801 GHz | ff_cold |
-| stab_band_c00, c16, c31, in-band mu (R3-6) | >= 1 | 1.039 | ff_cold |
-| kick_decay (R3-6) | <= 0.5 | 0.109 | ss_cold |
-| mixer_pair_current, mixer_tail_margin (R3-7) | 450 to 550 uA; >= 50 mV | 493 uA; 88 mV | ss_cold; ss_hot |
-| core_out_wiring, extracted wiring on OUT (R3-3) | <= 63 fF | 43.7 fF | |
-| junction_share (DR-5) | <= 2.5% | 4.29% | ss_hot, pending |
-| untracked_lsb (R3-1, R3-11) | <= 0.30 LSB | 0.64 LSB | ff_cold, pending |
-
-At typical, the closed loop (`make trim`) picks code 12, which is also the
-best-centring code (k_true 12.10, the counts' code before rounding 12.23).
 The constants of the logic come from the typical block runs of
 `scripts/block_runs.py` on the extracted core and are listed, with their
 sources, at the head of the generated `rtl/calib_constants_pkg.sv`; the
 model's typical parameters, from the same runs, are in the generated
-`model/model_params_pkg.sv`.
+`model/model_params_pkg.sv`. The real-number model (`model/`) takes the tank
+as C(k) = Cfix (1 + m) + Cmos (1 + s) + Cu + k Clsb (1 + mu m), with mu the
+share of the MIM spread that a bank step follows, f0 = 1 / (2 pi sqrt(Ld
+C(k))), and the gain G0 Hin(f) / (1 + jQ (f/f0 - f0/f)), where Hin is the
+input loop's pull and Q and G0 follow the tank's losses. The model bench
+fits it at each corner to codes 0 and 31 and the two ramp counts on the
+extracted core, and compares its gain peak with the transistors' at codes 8,
+16 and 24. The logic bench closes the logic around the model over 117 points
+of MIM and MOS-gate spread, with 36 fault and reset cases.
 
-The real-number model (`model/`) takes the tank as C(k) = Cfix (1 + m) +
-Cmos (1 + s) + Cu + k Clsb (1 + mu m), with mu the share of the MIM spread
-that a bank step follows, f0 = 1 / (2 pi sqrt(Ld C(k))), and the gain
-G0 Hin(f) / (1 + jQ (f/f0 - f0/f)), where Hin is the input loop's pull and
-Q and G0 follow the tank's losses. The model bench fits it at each corner to
-codes 0 and 31 and the two ramp counts on the extracted core, and compares
-its gain peak with the transistors' at codes 8, 16 and 24. The logic bench
-closes the logic around the model over 117 points of MIM spread (-12 to
-+12%) and MOS-gate spread (-10 to +10%), with 36 fault and reset cases. The
-finer sweep of `make model-sweep` (2009 points, `doc/model_sweep.csv`) puts
-the code within 1 LSB of the model's best-centring code at every point, and
-the centre within -0.34 to +0.54% of 4.0 GHz. The flow's power report gives
-the logic 1.29 mW at its fast corner, an estimate, so amplify mode takes
-about 6.5 mA in all (datasheet, section 8).
-
-With the core extracted, one trim run takes about 6.5 minutes of one core:
-the calibration transient stops 3 us after DONE rises
-(`doc/notes/trim-transient-length.md`). `.ci/run` on a clean clone of commit
-6be2725, on 8 cores with an empty HOME, took 41 minutes 57 seconds: about
-6 minutes for the layout, the extraction, the block runs, the tests and the
-core's sign-off, and 36 minutes for the whole circuit's sign-off (34 for the
-rows, 2 for the three faults), which the 25 trim runs and the flow (about
-10 minutes of one core, started there after the trim runs) dominate. That
-is over the 30 minutes that CI aims at. The same run on commit c1d6f85 gave
-the same figures in 42 minutes 13 seconds, because signoff starts the flow
-after the trim runs wherever it is listed. On commit 8514a3d the flow runs on
-four threads: `make flow` alone took 6 minutes 19 seconds on that tree, with
-the same slacks, route violations and power as on one thread, but in
-`.ci/run` on a clean clone of 8514a3d it took 8.5 minutes beside the last
-model and iip3 runs, and the whole run took 45 minutes 0 seconds with the
-same figures.
+The trim bench makes the logic's clock in the event domain (an XSPICE d_osc
+into the logic's d_cosim), because no analog block reads the clock; this is
+a deviation from the specification's clocks "through a real source impedance
+with real edges", recorded in `doc/design_review.rst` (R4-16) with the run of
+`make clock-check` that shows the code, counts and supply equal to the
+former analog clock's at the five corners (`doc/notes/trim-event-clock.md`).
 
 ## 3. Use
 
@@ -181,8 +174,8 @@ Two commands do all of the set-up on a fresh machine of this project's kind
 
 | command     | what it does |
 |-------------|--------------|
-| `make trim` | installs the Python packages it imports (numpy, pytest), builds the logic image and the layout, and runs the closed loop at typical on the extracted core: the calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
-| `make test` | installs the same packages, builds from source (the logic image, the layout and its extraction, the typical block runs and the constants package), runs the tests (`pytest`, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`; this is what `.ci/run` calls |
+| `make trim` | installs the Python packages it imports (numpy, pytest, pytest-xdist, matplotlib), builds the logic image and the layout, and runs the closed loop at typical on the extracted core: the calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
+| `make test` | installs the same packages, builds from source (the logic image, the layout and its extraction), runs the typical block runs and the constants package beside the tests (`pytest` on four workers, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, side by side, and prints `signoff/pending`; this is what `.ci/run` calls |
 
 The other targets are listed in the following table. Only `make flow` is
 also part of CI, through the flow bench.
@@ -206,7 +199,7 @@ that every failure is on the pending list `signoff/pending`, which CI prints.
 It also needs ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog 13,
 Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic,
 Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with
-pytest, numpy and matplotlib (installed by both commands).
+pytest, pytest-xdist, numpy and matplotlib (installed by both commands).
 
 ## 5. Files
 
