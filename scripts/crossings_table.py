@@ -106,14 +106,17 @@ def load_crossings(path):
 
 # ---- the run -------------------------------------------------------------------------
 
-def check_values(path):
-    """signoff writes spec/values.csv when the run has finished."""
+def values_lines(path):
+    """The lines of signoff's spec/values.csv below its header; signoff writes
+    the file when the run has finished."""
+    path = Path(path)
     if not path.is_file():
         raise CrossingsError(f"{path}: missing (the run did not finish)")
     with path.open(newline="") as handle:
         lines = list(csv.reader(handle))
     if not lines or lines[0] != VALUES_HEADER:
         raise CrossingsError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    return lines[1:]
 
 
 def logged_figures(folder):
@@ -133,7 +136,7 @@ def logged_figures(folder):
 def read_run(folder):
     """Every run's figures, by bench and corner, from figures.log."""
     folder = Path(folder)
-    check_values(folder / "spec" / "values.csv")
+    values_lines(folder / "spec" / "values.csv")
     log = folder / "figures.log"
     if not log.is_file():
         raise CrossingsError(f"{log}: missing")

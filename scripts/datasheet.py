@@ -8,7 +8,6 @@ BUILD is the sign-off build folder (default build/signoff). The run's name is
 printed at the head of every generated part and under every plot."""
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -27,7 +26,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import crossings_table  # noqa: E402
 
 CONFIGS = {"toplark": "signoff/toplark.toml", "core": "signoff/core.toml"}
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+VALUES_HEADER = crossings_table.VALUES_HEADER
 TYPICAL = "tt"
 CENTRE_HZ = 4.0e9
 BAND = 0.03
@@ -124,14 +123,12 @@ class Value:
 
 def read_values(path):
     """Every value of signoff's spec/values.csv, by row, in the file's order."""
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    try:
+        lines = crossings_table.values_lines(path)
+    except crossings_table.CrossingsError as error:
+        raise DatasheetError(str(error)) from None
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines, start=2):
         if len(line) != len(VALUES_HEADER) or not all(field.strip() for field in line[:4]):
             raise DatasheetError(f"{path}:{number}: unreadable line {','.join(line)!r}")
         name, where, text, unit, _ = line
