@@ -156,3 +156,40 @@ against the clock's edges, as in the comparison above. The bench takes 4 ns
 on the event clock, which cuts the loop's time points by another third; the
 analog clock keeps its 2 ns, so that `make clock-check` still compares
 against the bench as it was.
+
+## Comparison on the bench as it is
+
+`make clock-check CLOCK_JOBS=8` on commit febe6e2 (the analog clock with its
+2 ns step, then the event clock with its 4 ns step, each at the five locked
+corners five at a time), ended CLOCK CHECK PASS:
+
+| corner | clock | code | n_mim | n_mos | n_mim_logic | n_mos_logic | t_done (us) | idd_amp (mA) | iref_max (V) | loop points | loop time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | analog | 11 | 446.86 | 412.62 | 447 | 413 | 26.0453 | 5.6088 | 1.31990 | 49188 | 724 |
+| tt | event | 11 | 446.86 | 412.61 | 447 | 413 | 26.0492 | 5.6088 | 1.31990 | 14325 | 169 |
+| tt | event less analog | +0 | +0.00 | -0.00 | +0 | +0 | +3.9 ns | +0.0000% | +0.00 mV | 0.291 x | 0.234 x |
+| ss_cold | analog | 4 | 523.49 | 414.63 | 524 | 415 | 28.0453 | 5.2173 | 1.31995 | 51676 | 741 |
+| ss_cold | event | 4 | 523.49 | 414.63 | 523 | 415 | 28.0493 | 5.2173 | 1.32029 | 14325 | 173 |
+| ss_cold | event less analog | +0 | +0.00 | +0.00 | -1 | +0 | +4.0 ns | +0.0002% | +0.34 mV | 0.277 x | 0.233 x |
+| ss_hot | analog | 21 | 378.68 | 409.18 | 378 | 409 | 23.9653 | 5.6297 | 1.32244 | 45595 | 663 |
+| ss_hot | event | 21 | 378.68 | 409.18 | 379 | 410 | 23.9893 | 5.6297 | 1.32243 | 13264 | 158 |
+| ss_hot | event less analog | +0 | -0.00 | +0.00 | +1 | +1 | +24.0 ns (1 clock) | +0.0000% | -0.01 mV | 0.291 x | 0.238 x |
+| ff_cold | analog | 21 | 378.75 | 416.40 | 379 | 416 | 23.6453 | 5.7037 | 1.31971 | 45982 | 677 |
+| ff_cold | event | 21 | 378.75 | 416.40 | 378 | 416 | 23.6492 | 5.7037 | 1.31970 | 14104 | 169 |
+| ff_cold | event less analog | +0 | +0.00 | +0.00 | -1 | +0 | +3.9 ns | +0.0000% | -0.01 mV | 0.307 x | 0.250 x |
+| ff_hot | analog | 4 | 524.24 | 410.68 | 525 | 411 | 28.9453 | 5.8023 | 1.31677 | 53328 | 762 |
+| ff_hot | event | 4 | 524.24 | 410.68 | 524 | 411 | 28.9492 | 5.8023 | 1.31701 | 14832 | 172 |
+| ff_hot | event less analog | +0 | +0.00 | -0.01 | -1 | +0 | +3.9 ns | +0.0000% | +0.24 mV | 0.278 x | 0.225 x |
+
+The code, both ramp counts and the supply are equal at every corner (to
+0.0002%); the logic's counts move by one where the ramps' ends sit near a
+clock edge, and DONE comes 4 ns later (the output delays' difference), one
+clock more at ss_hot, where the MOS ramp's end was caught one edge later.
+IREF's peak moved by at most 0.34 mV. The loop takes 0.28 to 0.31 times the
+analog clock's time points.
+
+Alone on the machine (load average 2.3 at its start, falling), `signoff sim
+signoff/toplark.toml trim --corner tt --samples 0` on the same commit took
+2 minutes 54 seconds, of which the bench itself 2 minutes 40 seconds (loop
+133 s for 14,325 time points, sweep 23 s, AC and .noise 4 s) and signoff's
+set-up the rest: over the budget of 2.5 minutes a run on an idle core.
