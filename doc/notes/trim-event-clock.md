@@ -184,7 +184,7 @@ corners five at a time), ended CLOCK CHECK PASS:
 The code, both ramp counts and the supply are equal at every corner (to
 0.0002%); the logic's counts move by one where the ramps' ends sit near a
 clock edge, and DONE comes 4 ns later (the output delays' difference), one
-clock more at ss_hot, where the MOS ramp's end was caught one edge later.
+clock more at ss_hot, where a ramp's end was caught one edge later.
 IREF's peak moved by at most 0.34 mV. The loop takes 0.28 to 0.31 times the
 analog clock's time points.
 
