@@ -80,12 +80,13 @@ XG4   VDD  B4   VDD  VDD  sky130_fd_pr__pfet_01v8  l=3  w=32  nf=16
 +     ad=4.64   as=5.22   pd=36.64  ps=41.22
 
 * ---- fixed part --------------------------------------------------------------
-* With the core extracted 25 units put code 12 on 4.0 GHz at typical (k 11.9),
-* code 0 1.8% above 4.12 GHz at ff_hot and code 31 2.1% under 3.88 GHz at
-* ff_cold; one unit moves both ends by about 0.7%. The steps near code 0 are
-* the largest (the input loop pulls the peak hardest there), so the 25th unit,
-* by lowering code 0's peak, keeps the greatest step at the cap-high corners
-* under 0.994% and leaves the trimmed-code step centred in its window.
+* With the core extracted 25 units put code 12 on 4.0 GHz at typical on the
+* core's step bench (k 11.9) and code 11 in the whole circuit (trim bench,
+* k 11.15), code 0 1.8% above 4.12 GHz at ff_hot and code 31 2.1% under
+* 3.88 GHz at ff_cold; one unit moves both ends by about 0.7%. The steps near
+* code 0 are the largest (the input loop pulls the peak hardest there), so the
+* 25th unit, by lowering code 0's peak, keeps the greatest step at the
+* cap-high corners under 0.994%.
 Xfixed OUT  VSS  sky130_fd_pr__cap_mim_m3_1  w=2.65  l=2.65  mult=25  m=25
 
 .ends bank

@@ -8,8 +8,9 @@
 * width fail their own parameter check (negative vsat) at L = 1 and 1.5 um.
 * Matching: at a fixed current a saturated pair's current spread falls as
 * 1/L, so both ratios are long. What remains is the replica's: its 1.5 um2
-* (sigma Vth 4 mV) at M1's gm/Id of about 7/V is 2.8% of M1's current, and
-* a larger replica costs M1's current density in supply (115 uA a finger).
+* (sigma Vth 4 mV) at M1's gm/Id of 7 to 8/V is about 3% of M1's current,
+* and a larger replica costs M1's current density in supply (115 uA a
+* finger).
 .subckt biasmirror IIN VB EN VDD VSS
 
 * ---- input diode and first ratio ---------------------------------------------

@@ -129,7 +129,10 @@ kit's KLayout deck and in Magic's full rules, an LVS match, core_step and
 core_out_wiring on the extracted core, the missing via caught by LVS).
 `signoff run signoff/toplark.toml` ends SIGNOFF OPEN: every row of the
 specification is met, and the three rows that miss are the design's own, on
-the pending list with their attempts (`signoff/pending`). All four planted
+the pending list with their attempts (`signoff/pending`). Two aims of the
+design stand there too, under keys of their own: the step at the trimmed
+code centred in its window (`margins:step_centring`) and a trim run within
+2.5 minutes alone (`margins:trim_run_time`, 2 minutes 54 seconds at tt). All four planted
 faults are caught: the steering gate's pfet on the nfet's phase fails
 timer_leak_mim, bank bit 3 built with 4 slices fails model_fc (2.34 to 2.70%
 at the five corners), the missing via fails the core's LVS, and the MOS
