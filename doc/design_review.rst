@@ -461,7 +461,7 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
      - Taken as a deviation: no analog block sees the clock (only the
        logic's d_cosim reads it, and it read the analog clock's edges as
        events through an adc_bridge anyway).
-     - ``make clock-check`` on commit febe6e2, CLOCK CHECK PASS at the five
+     - ``make clock-check`` on commit 5c054e3, CLOCK CHECK PASS at the five
        corners: code and ramp counts equal, the logic's counts within one,
        supply within 0.0002%, t_done 4 ns later (24 ns at ss_hot, a ramp
        end caught one edge later) (``trim-event-clock.md``).

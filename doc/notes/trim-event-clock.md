@@ -159,7 +159,7 @@ against the bench as it was.
 
 ## Comparison on the bench as it is
 
-`make clock-check CLOCK_JOBS=8` on commit febe6e2 (the analog clock with its
+`make clock-check CLOCK_JOBS=8` on commit 5c054e3 (the analog clock with its
 2 ns step, then the event clock with its 4 ns step, each at the five locked
 corners five at a time), ended CLOCK CHECK PASS:
 
@@ -189,7 +189,7 @@ IREF's peak moved by at most 0.34 mV. The loop takes 0.28 to 0.31 times the
 analog clock's time points.
 
 Alone on the machine (load average 2.3 at its start, falling), `signoff sim
-signoff/toplark.toml trim --corner tt --samples 0` on the same commit took
+signoff/toplark.toml trim --corner tt --samples 0` on commit febe6e2 took
 2 minutes 54 seconds, of which the bench itself 2 minutes 40 seconds (loop
 133 s for 14,325 time points, sweep 23 s, AC and .noise 4 s) and signoff's
 set-up the rest: over the budget of 2.5 minutes a run on an idle core.
