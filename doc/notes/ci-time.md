@@ -15,6 +15,7 @@ of `.ci/run` on a clean clone on 8 cores, with the commit it ran on.
 | a8ec14c | 33 min 44 s | the same figures as 6be2725; the time varies between 34 and 45 minutes on the same figures |
 | 377e1a2 | 38 min 30 s | the logic's clock in the event domain (0.43 times the transient's time points) with a 2 ns maximum step: a trim run about 5.8 minutes beside seven others; the flow, which signoff starts only after every trim run has started, ran from 17 to 28 minutes of the whole circuit's sign-off (27.9 minutes for the rows, 3 for the faults), after 6 minutes of preparation and the core's sign-off |
 | 8c3e131 | 25 min 31 s | a 4 ns maximum step on the event clock (about 3.7 minutes a trim run beside seven others), the block runs one process a passive corner, the tests beside them, pytest on four workers, both sign-off runs side by side: 20.3 minutes for the whole circuit's rows, 2.9 for its faults |
+| ae70ef3 | 24 min 17 s | the same benches and circuits as 8c3e131 (comments, documents and the datasheet's scripts changed), the same verdicts |
 
 The 25 trim runs (five corners and 20 samples) dominate: 93% of each is the
 calibration transient (`trim-transient-profile.md`, `trim-event-clock.md`).
