@@ -15,6 +15,8 @@ LOGIC_TB     := $(sort $(wildcard tests/logic/*.sv))
 LOGIC_CASES  := tests/cases/logic_cases.txt
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# drawn blocks: one Magic script each under layout/ (draw.tcl is their helpers)
+BLOCKS       := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 
 .PHONY: all setup trim test test-python signoff pending constants package logic test-logic test-cosim synth-logic layout extract crossings model-sweep datasheet flow
 
@@ -63,10 +65,13 @@ build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfme
 	$(PYTHON) scripts/block_runs.py $@
 
 # ---- extracted core, as sign-off simulates it ------------------------------------------
-extract: build/extracted/core.spice
+extract: $(addprefix build/extracted/,$(addsuffix .spice,$(BLOCKS)))
 
 build/extracted/core.spice: build/layout/core.gds circuit/core.spice circuit/lna.spice circuit/bank.spice circuit/refpair.spice signoff/core.toml
 	signoff extract signoff/core.toml core
+
+build/extracted/%.spice: build/layout/%.gds circuit/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 
 # ---- the closed loop and block benches at the range crossings, outside CI ----------
 # One signoff sim run of every bench at every corner of the crossing
@@ -149,16 +154,21 @@ synth-logic:
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log \
 	  -p "read_slang $(RTL_SYNTH); synth -top calib_logic -flatten; check -assert; stat"
 
-# ---- drawn core: Magic in batch, and the datasheet's picture of it ---------------
+# ---- drawn blocks: Magic in batch, and the datasheet's pictures of them ---------
+# One script a block, layout/NAME.tcl (draw.tcl holds the helpers they share),
+# each run in its own folder build/layout/NAME, its GDS copied up beside the
+# others.
 MAGIC        ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY   ?= $(or $(PYTHON_EXE),python3)
+BLOCK_GDS    := $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-layout: build/layout/core.gds
+layout: $(BLOCK_GDS)
 
-build/layout/core.gds: layout/core.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
-doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
-	$(KLAYOUT_PY) scripts/layout_png.py build/layout/core.gds $@
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(KLAYOUT_PY) scripts/layout_png.py build/layout/$*.gds $@
