@@ -149,10 +149,13 @@ test-cosim: logic
 	$(PYTHON) -m pytest -q tests/test_cosim.py
 
 # ---- synthesis check, generic cells ------------------------------------------------
+# The clock gate is the kit's cell, read from its Liberty as a black box.
+HD_LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 synth-logic:
 	mkdir -p build/rtl
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log \
-	  -p "read_slang $(RTL_SYNTH); synth -top calib_logic -flatten; check -assert; stat"
+	  -p "read_liberty -lib $(HD_LIBERTY); read_slang $(RTL_SYNTH); synth -top calib_logic -flatten; check -assert; stat"
 
 # ---- drawn blocks: Magic in batch, and the datasheet's pictures of them ---------
 # One script a block, layout/NAME.tcl (draw.tcl holds the helpers they share),

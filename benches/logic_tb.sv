@@ -246,6 +246,16 @@ module logic_tb;
     amplify_clocks <= amp_en ? amplify_clocks + 1 : 0;
   end
 
+  // clock gate (R4-4, R4-10): free-clock edges since the gated clock's last
+  // rising edge, and the outputs when the gate closed
+  int          gated_idle;
+  logic [13:0] gated_outputs;
+  always @(posedge clk) begin
+    #0.01;
+    if (dut.gated_clk === 1'b1) gated_idle = 0;
+    else                        gated_idle++;
+  end
+
   always @(posedge cmpen) cmpen_rose = $realtime;
   always @(sels) sels_moved = $realtime;
 
@@ -281,6 +291,18 @@ module logic_tb;
       if (done && done_before && code !== code_before)
         fail("code_held", $sformatf("CODE moved from %0d to %0d in amplify at %0t", code_before,
                                     code, $time));
+      // The gate closes on the edge that enters amplify; AMP_EN and DONE
+      // rise on the next free-clock edge, and nothing moves while it is shut.
+      if (gated_idle >= 2 && !(amp_en && done))
+        fail("gated_entry", $sformatf("gated clock stopped %0d clocks, AMP_EN %b DONE %b at %0t",
+                                      gated_idle, amp_en, done, $time));
+      if (amplify_clocks > 1 && gated_idle == 0)
+        fail("gate_open", $sformatf("gated clock running in amplify mode at %0t", $time));
+      if (gated_idle == 2)
+        gated_outputs = outputs();
+      else if (gated_idle > 2 && outputs() !== gated_outputs)
+        fail("gated_hold", $sformatf("outputs moved from %b to %b with the clock gated at %0t",
+                                     gated_outputs, outputs(), $time));
     end
     code_before = code;
     done_before = done;

@@ -56,6 +56,10 @@ module calib_logic (
   logic        search_start;
   logic        search_done;
   logic [4:0]  search_code;
+  logic        clock_on;
+  logic        gated_clk;
+  logic        load_code;
+  logic        set_err;
 
   // reset: asserted at once, released on the clock
   synchronizer u_reset_sync (
@@ -72,13 +76,26 @@ module calib_logic (
     .synced  (cal_synced)
   );
 
+  // clock gate
+  // In amplify mode the counters, the search and the state registers stop
+  // (R4-4). The synchronizers and the output registers stay on the free
+  // clock: the outputs take the mode one clock after the state, so on the
+  // gated clock AMP_EN and DONE would never rise (R4-10).
+  assign clock_on = (state != AMPLIFY);
+
+  clock_gate u_clock_gate (
+    .clock       (clk),
+    .enable      (clock_on),
+    .gated_clock (gated_clk)
+  );
+
   // two-edge count
   // Each clock edge has its own synchronizer, detector and counter. Only the
   // rising edge's detector moves REFH.
   assign count_clear = (state != RAMP) && (state != STORE);
 
   crossing_counter #(.FALLING_EDGE(1'b0)) u_rising (
-    .clock    (clk),
+    .clock    (gated_clk),
     .reset_n  (reset_n),
     .clear    (count_clear),
     .cmp      (cmp),
@@ -88,7 +105,7 @@ module calib_logic (
   );
 
   crossing_counter #(.FALLING_EDGE(1'b1)) u_falling (
-    .clock    (clk),
+    .clock    (gated_clk),
     .reset_n  (reset_n),
     .clear    (count_clear),
     .cmp      (cmp),
@@ -99,7 +116,7 @@ module calib_logic (
 
   // The falling edge's count is retimed to the rising edge before the sum,
   // so that the adder and the window check get a whole clock, not half.
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) falling_count_held <= '0;
     else          falling_count_held <= falling_count;
   end
@@ -108,7 +125,7 @@ module calib_logic (
 
   // code
   code_search u_search (
-    .clock     (clk),
+    .clock     (gated_clk),
     .reset_n   (reset_n),
     .start     (search_start),
     .count_mim (count_mim),
@@ -117,8 +134,10 @@ module calib_logic (
     .code      (search_code)
   );
 
-  // sequence
-  always_ff @(posedge clk or negedge reset_n) begin
+  // sequence, on the gated clock
+  // The gated clock's edges are the free clock's while the gate is open, so
+  // every transition below lands on the same edge as before the gate.
+  always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
       state         <= START;
       measuring_mos <= 1'b0;
@@ -126,8 +145,6 @@ module calib_logic (
       count_mim     <= '0;
       count_mos     <= '0;
       search_start  <= 1'b0;
-      code          <= CODE_DEFAULT;
-      err           <= 1'b0;
     end else begin
       search_start <= 1'b0;
       case (state)
@@ -157,7 +174,6 @@ module calib_logic (
           if (rising_finished && falling_finished) begin
             state <= STORE;
           end else if (timer == WATCHDOG_CLOCKS) begin
-            err   <= 1'b1;
             state <= AMPLIFY;
           end
         end
@@ -165,7 +181,6 @@ module calib_logic (
         STORE: begin
           timer <= '0;
           if (count_sum < COUNT_MIN || count_sum > COUNT_MAX) begin
-            err   <= 1'b1;
             state <= AMPLIFY;
           end else if (measuring_mos) begin
             count_mos    <= count_sum[9:0];
@@ -180,7 +195,6 @@ module calib_logic (
 
         COMPUTE: begin
           if (search_done && !search_start) begin
-            code  <= search_code;
             state <= AMPLIFY;
           end
         end
@@ -192,7 +206,26 @@ module calib_logic (
     end
   end
 
-  // outputs, registered so that no decode glitch reaches a switch
+  // code and ERR, on the free clock, loaded on the edge where the state
+  // leaves COMPUTE with the search's code or leaves RAMP or STORE for
+  // amplify on a watchdog or a count outside the window
+  assign load_code = (state == COMPUTE) && search_done && !search_start;
+  assign set_err   = ((state == RAMP) && !(rising_finished && falling_finished)
+                      && (timer == WATCHDOG_CLOCKS))
+                     || ((state == STORE) && (count_sum < COUNT_MIN || count_sum > COUNT_MAX));
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code <= CODE_DEFAULT;
+      err  <= 1'b0;
+    end else begin
+      if (load_code) code <= search_code;
+      if (set_err)   err  <= 1'b1;
+    end
+  end
+
+  // outputs, registered so that no decode glitch reaches a switch; on the
+  // free clock, which they need to take the amplify state
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       amp_en <= 1'b0;

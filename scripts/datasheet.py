@@ -44,7 +44,8 @@ SOURCES = {
 
 # figures read from run folders beside the rows
 MODEL_UNTRACKED = ("untracked_ff", "junction_ff")
-FLOW_POWER = "logic_power_uw"
+FLOW_POWER = "calibrate_power_uw"
+AMPLIFY_POWER = "amplify_power_uw"
 
 PLOT_INCHES = (6.4, 4.0)
 PLOT_DPI = 100
@@ -475,16 +476,21 @@ def supply_part(build, run, entries, flow_run):
               "trim bench, extracted core, transient after calibration at tt"]]
     out = [head(), f"The supply figures of the run {named(run)} are given in the following table.\n\n"]
     if flow_run:
-        power = [printed(path, (FLOW_POWER,))[FLOW_POWER]
-                 for path in sorted((build / "toplark" / "spec" / "flow").glob("*/command.log"))]
-        if not power:
+        logs = sorted((build / "toplark" / "spec" / "flow").glob("*/command.log"))
+        if not logs:
             raise DatasheetError(f"{build}/toplark/spec/flow: no command.log")
-        logic_ma = power[0] / LOGIC_VDD / 1e3
-        lines.append(["calibration logic VDDD, estimate", f"{number(power[0])} uW",
-                      "the flow's power report at its fast corner (ff, -40 C, 1.95 V) with the tool's default "
-                      "switching activity: an estimate, no simulation of the logic"])
-        lines.append(["analog and logic, estimate", f"{number(idd.typical + logic_ma)} mA",
-                      f"the logic's power over {LOGIC_VDD:g} V; the fast corner's power makes it an upper estimate"])
+        power = printed(logs[0], (FLOW_POWER, AMPLIFY_POWER))
+        logic_ma = power[AMPLIFY_POWER] / LOGIC_VDD / 1e3
+        lines.append(["calibration logic VDDD, calibrating, estimate", f"{number(power[FLOW_POWER])} uW",
+                      "the flow's power report at its fast corner (ff, -40 C, 1.95 V) with the routed netlist's "
+                      "own activity from the reset's release to DONE (a gate-level run of the typical "
+                      "calibration around the model)"])
+        lines.append(["calibration logic VDDD, amplify mode, estimate", f"{number(power[AMPLIFY_POWER])} uW",
+                      "the same report with the activity of 10 us of amplify mode after DONE, the counters, search "
+                      "and state stopped on the clock gate"])
+        lines.append(["analog and logic, amplify mode, estimate", f"{number(idd.typical + logic_ma)} mA",
+                      f"the logic's amplify-mode power over {LOGIC_VDD:g} V; the fast corner's power makes it an "
+                      "upper estimate"])
     out.append(list_table((34, 16, 50), ["supply", "current or power", "source"], lines))
     if not flow_run:
         out.append("\nThe logic's flow was not part of this run, so its power estimate is not given.\n")
