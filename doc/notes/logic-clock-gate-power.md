@@ -7,7 +7,7 @@ clock in amplify mode: the reset and CAL synchronizers, the output registers
 Each figure below is `amplify_power_uw` of `bash flow/run.sh` (fast corner,
 ff -40 C 1.95 V, min RC, activity of 10 us of amplify mode from the routed
 netlist's gate-level run), on the working tree of this change, one flow run
-a line; the flow's own order and seed are fixed, so a line is repeatable.
+a line.
 
 | clock tree | amplify mode | of which clock | hold slack, fast |
 |---|---|---|---|
