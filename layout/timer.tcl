@@ -83,11 +83,16 @@ set vsel {
 
 # ---- channel tracks, from the nfet row up ----------------------------------
 # One net a track; nets on one line share it end to end (checked below).
-# TMIM and TMOS share one track, mirrored about the dump gate.
+# The gates of the ring's nfets have their tracks by the nfet row and those
+# of its pfets by the pfet row, so that the gates' lanes run only a few um
+# beside the strips' lanes of TMIM and TMOS. Mirror pairs (STMI and STSI,
+# STMB and STSB, SELS and SELSB) lie on neighbouring tracks, and TMIM and
+# TMOS share one track, its two halves.
 set tracks {
-    VSS HOLD HOLDB RST {RSTN AMS ASS} ORS RSTI STM STMN STMI STMB STS STSN STSI STSB
-    {NDMP SELS} DMP DMPB SELSB REFH REFHB {TMIM TMOS} IREF DUMP RAMP VL VH VREF VDD
+    VSS RSTI STMI STSI DMP HOLD HOLDB RST {RSTN AMS ASS} {ORS NDMP} STM STMN STS STSN
+    SELS SELSB REFH REFHB {TMIM TMOS} IREF DUMP RAMP VL VH VREF DMPB STMB STSB VDD
 }
+set mirror {STMI STSI STSI STMI STMB STSB STSB STMB SELS SELSB SELSB SELS}
 set t_p   0.7                                 ;# track pitch: m3 0.34 wide, 0.36 apart
 set t_y0  1.2                                 ;# first track, clear of the nfets' near pads
 set k 0
@@ -169,7 +174,7 @@ set x_l1  [expr {[slots $logic $x_l0] - 0.6}]
 set x_r0  [expr {$x_l1 + 1.6}]                ;# ring's left side
 set x_a0  [expr {$x_r0 + 1.6}]
 set x_a1  [expr {[slots $ring $x_a0] - 0.6}]
-set x_r1  [expr {$x_a1 + 1.0}]                ;# ring's right side
+set x_r1  [expr {$x_a1 + 1.6}]                ;# ring's right side
 set x_v0  [expr {$x_r1 + 1.6}]
 set x_v1  [expr {[slots $vsel $x_v0] - 0.6}]
 set x_end [expr {$x_v1 + 0.6}]
@@ -183,10 +188,14 @@ foreach net [array names lanes] {
     set xs_ [lsort -real [lmap p $lanes($net) {lindex $p 0}]]
     foreach p $lanes($net) {
         lassign $p x y0
-        # In the ring every lane crosses the whole channel, so that each of
-        # TMIM's neighbours runs as far beside it as its mirror beside TMOS.
+        # In the ring a lane of a mirror pair reaches the farther of the
+        # pair's tracks, so that each of TMIM's neighbours runs as far beside
+        # it as its mirror beside TMOS.
         set y1 $y
-        if {$x > $x_a0 - 0.1 && $x < $x_a1 + 0.1} { set y1 [expr {$y0 < $t_y0 ? $t_y1 : $t_y0}] }
+        if {$x > $x_a0 - 0.1 && $x < $x_a1 + 0.1 && [dict exists $mirror $net]} {
+            set ym $ty([dict get $mirror $net])
+            if {abs($ym - $y0) > abs($y - $y0)} { set y1 $ym }
+        }
         r m2 [expr {$x - 0.1}] [expr {min($y0, $y1, $y) - 0.1}] [expr {$x + 0.1}] [expr {max($y0, $y1, $y) + 0.1}]
         via via2 $x $y
     }
@@ -221,7 +230,9 @@ r m1 [expr {$x_dv - 0.3}] [expr {$y_vdd - 0.15}] $x_end [expr {$y_vdd + 0.15}]
 via via1 $x_dv $y_vdd
 foreach {x0 x1} [list $x_l0 $x_l1 $x_a0 $x_a1 $x_v0 $x_v1] {
     r nwell [expr {$x0 - 0.4}] [expr {$y_pb - 0.6}] [expr {$x1 + 0.4}] [expr {$y_vdd + 0.5}]
-    for {set x [expr {$x0 + 0.3}]} {$x < $x1} {set x [expr {$x + 2.0}]} { ntap $x $y_vdd }
+    # taps 2 um apart, centred on the well (the ring's mirror axis)
+    set n [expr {int(($x1 - $x0 - 0.6) / 2.0) + 1}]
+    for {set i 0} {$i < $n} {incr i} { ntap [expr {($x0 + $x1) / 2.0 + ($i - ($n - 1) / 2.0) * 2.0}] $y_vdd }
 }
 
 # ---- guard ring ------------------------------------------------------------------
