@@ -1,8 +1,7 @@
 # Timer layout: TMIM and TMOS coupled unequally to their gates
 
 The TMIM and TMOS paths are placed as mirror images about the dump gate, but
-the first extraction of `layout/timer.tcl` (commit 39400a0's parent build)
-gave the two references unequal couplings to the switches' gates, read from
+the first extraction of `layout/timer.tcl`, before commit 39400a0, gave the two references unequal couplings to the switches' gates, read from
 `build/extracted/timer.spice`:
 
 | pair | TMIM | TMOS (mirror net) |
@@ -24,8 +23,8 @@ Fix, in two steps:
    lanes and TMOS's cross the same tracks, and in the ring a lane of a mirror
    pair (STMI/STSI, STMB/STSB, SELS/SELSB) reaches the farther of the pair's
    two tracks, which now lie side by side.
-2. Drawing every ring lane through the whole channel matched the two to
-   0.004 fF but doubled TMIM's coupling to STMI (1.95 fF). Instead the
+2. Drawing every ring lane through the whole channel (commit 39400a0)
+   matched the two to 0.004 fF but doubled TMIM's coupling to STMI (1.95 fF). Instead the
    nfets' gate tracks lie by the nfet row and the pfets' by the pfet row, so
    the gate lanes are short.
 
