@@ -5,16 +5,19 @@
 # device of its own in the closed-loop transient.
 #
 # Floorplan: one row of nfets (diffusion tops at y = 0), a routing channel of
-# m3 tracks above it, one row of pfets above the channel. Every device sits in
+# m3 tracks above it, a row of pfets above the channel. The ring's tracks are
+# the lowest, and its pfets (and the VREF selects') sit just above them, so
+# that the lanes of TMIM, IREF and RAMP stay short; the logic's own tracks lie
+# above those, under the logic's pfets. Every device sits in
 # an x slot of its own, or shares it with its partner in a transmission gate.
 # Each terminal leaves its device on a vertical m2 lane straight into the
 # channel: the strips' lanes above (nfet) or below (pfet) their strips, the
 # gate's lane beside the device from the pad away from the channel. A lane
-# meets its net's m3 track with one via2, so that no lane crosses another.
+# meets its net's m3 track with one via2; lanes cross only tracks.
 #
 # Left to right: the control logic, then the guard ring round the devices on
 # TMIM and TMOS, drawn as mirror images about the dump gate, then the two VREF
-# selects, alike. The logic's tracks stop short of the ring where they can.
+# selects, alike.
 
 source [file join [file dirname [info script]] draw.tcl]
 cellname rename (UNNAMED) timer
@@ -26,16 +29,13 @@ set devname {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr
 # lane is on the given side (-1 left, 1 right). A slot holds one device or a
 # transmission gate's nfet and pfet, whose strip lanes then join through the
 # channel.
+# STM and STS switch in amplify mode: the gate lanes of each pair face each
+# other, so each input's long lane runs beside its own gate's strips, and
+# the RST gate that drives RSTI sits next to the ring, away from them.
 set logic {
     {{Ihn  n  0.42 0.15 HOLD  -1 HOLDB VSS}}
     {{Ihp  p  0.84 0.15 HOLD  -1 HOLDB VDD}}
-    {{Orn2 n  0.42 0.15 HOLD  -1 RSTN  VSS}}
-    {{Orp2 p  1.68 0.15 HOLD  -1 RSTN  ORS}}
-    {{Orp1 p  1.68 0.15 RST   -1 ORS   VDD}}
-    {{Orn1 n  0.42 0.15 RST   -1 RSTN  VSS}}
-    {{Orin n  0.42 0.15 RSTN  -1 RSTI  VSS}}
-    {{Orip p  0.84 0.15 RSTN  -1 RSTI  VDD}}
-    {{Amn1 n  0.84 0.15 STM   -1 STMN  AMS}}
+    {{Amn1 n  0.84 0.15 STM    1 STMN  AMS}}
     {{Amp1 p  0.84 0.15 STM   -1 STMN  VDD}}
     {{Amn2 n  0.84 0.15 HOLDB -1 AMS   VSS}}
     {{Amp2 p  0.84 0.15 HOLDB -1 STMN  VDD}}
@@ -43,7 +43,7 @@ set logic {
     {{Amip p  0.84 0.15 STMN  -1 STMI  VDD}}
     {{Ismn n  0.42 0.5  STMI  -1 STMB  VSS}}
     {{Ismp p  0.84 0.5  STMI  -1 STMB  VDD}}
-    {{Asn1 n  0.84 0.15 STS   -1 STSN  ASS}}
+    {{Asn1 n  0.84 0.15 STS    1 STSN  ASS}}
     {{Asp1 p  0.84 0.15 STS   -1 STSN  VDD}}
     {{Asn2 n  0.84 0.15 HOLDB -1 ASS   VSS}}
     {{Asp2 p  0.84 0.15 HOLDB -1 STSN  VDD}}
@@ -61,6 +61,12 @@ set logic {
     {{Islp p  0.84 0.15 SELS  -1 SELSB VDD}}
     {{Irhn n  0.42 0.15 REFH  -1 REFHB VSS}}
     {{Irhp p  0.84 0.15 REFH  -1 REFHB VDD}}
+    {{Orn2 n  0.42 0.15 HOLD  -1 RSTN  VSS}}
+    {{Orp2 p  1.68 0.15 HOLD  -1 RSTN  ORS}}
+    {{Orp1 p  1.68 0.15 RST   -1 ORS   VDD}}
+    {{Orn1 n  0.42 0.15 RST   -1 RSTN  VSS}}
+    {{Orin n  0.42 0.15 RSTN  -1 RSTI  VSS}}
+    {{Orip p  0.84 0.15 RSTN  -1 RSTI  VDD}}
 }
 # Inside the ring, mirror images about the dump gate: reset, RAMP select and
 # steering gate of TMIM, each with its TMIM strip outwards and its gate lanes
@@ -88,10 +94,12 @@ set vsel {
 # beside the strips' lanes of TMIM and TMOS. Mirror pairs (STMI and STSI,
 # STMB and STSB, SELS and SELSB) lie on neighbouring tracks, and TMIM and
 # TMOS share one track, its two halves.
-set tracks {
-    VSS RSTI STMI STSI DMP HOLD HOLDB RST {RSTN AMS ASS} {ORS NDMP} STM STMN STS STSN
-    SELS SELSB REFH REFHB {TMIM TMOS} IREF DUMP RAMP VL VH VREF DMPB STMB STSB VDD
+set tracks_low {
+    VSS RSTI STMI STSI DMP SELS SELSB REFH REFHB {TMIM TMOS} IREF DUMP RAMP VL VH VREF
+    DMPB STMB STSB
 }
+set tracks_high {HOLD HOLDB RST {RSTN AMS ASS} {ORS NDMP} STM STMN STS STSN VDD}
+set tracks [concat $tracks_low $tracks_high]
 set mirror {STMI STSI STSI STMI STMB STSB STSB STMB SELS SELSB SELSB SELS}
 set t_p   0.7                                 ;# track pitch: m3 0.34 wide, 0.36 apart
 set t_y0  1.2                                 ;# first track, clear of the nfets' near pads
@@ -101,9 +109,14 @@ foreach group $tracks {
     incr k
 }
 set t_y1   [expr {$t_y0 + ($k - 1) * $t_p}]   ;# last track
-set y_pb   [expr {$t_y1 + 1.1}]               ;# pfet diffusion bottoms
+set t_yr   [expr {$t_y0 + ([llength $tracks_low] - 1) * $t_p}]   ;# the ring's last track
+# pfet diffusion bottoms, and VDD rails and taps above the widest pfet's pad
+# (1.68 um in the logic, 4 um in the ring and the VREF selects)
+set y_pbl  [expr {$t_y1 + 1.1}]
+set y_pbr  [expr {$t_yr + 1.1}]
+set y_vddl [expr {$y_pbl + 1.68 + 0.435 + 0.55}]
+set y_vddr [expr {$y_pbr + 4.0 + 0.435 + 0.55}]
 set y_vss  -2.0                               ;# VSS rail and tap, below the widest nfet's pad
-set y_vdd  [expr {$y_pb + 4.0 + 0.435 + 0.55}] ;# VDD rail and taps, above the widest pfet's pad
 
 # ---- cells -------------------------------------------------------------------
 foreach slot [concat $logic $ring $vsel] {
@@ -170,7 +183,9 @@ proc slots {list x} {
 set x_sv  -1.2                                ;# VSS riser
 set x_dv  -0.6                                ;# VDD riser
 set x_l0  0.0
+set y_pb  $y_pbl
 set x_l1  [expr {[slots $logic $x_l0] - 0.6}]
+set y_pb  $y_pbr
 set x_r0  [expr {$x_l1 + 1.6}]                ;# ring's left side
 set x_a0  [expr {$x_r0 + 1.6}]
 set x_a1  [expr {[slots $ring $x_a0] - 0.6}]
@@ -181,11 +196,12 @@ set x_end [expr {$x_v1 + 0.6}]
 
 # ---- lanes and tracks ----------------------------------------------------------
 lane VSS $x_sv $y_vss
-lane VDD $x_dv $y_vdd
+lane VDD $x_dv $y_vddl
 foreach net [array names lanes] {
     if {![info exists ty($net)]} { error "net $net has no track" }
     set y $ty($net)
     set xs_ [lsort -real [lmap p $lanes($net) {lindex $p 0}]]
+    if {[lindex $xs_ end] > $x_l1 && $y > $t_yr} { error "net $net reaches the ring above its pfets" }
     foreach p $lanes($net) {
         lassign $p x y0
         # In the ring a lane of a mirror pair reaches the farther of the
@@ -226,19 +242,22 @@ foreach group $tracks {
 ptap [expr {$x_sv - 0.3}] $y_vss [expr {$x_end}]
 r m1 [expr {$x_sv - 0.3}] [expr {$y_vss - 0.15}] $x_end [expr {$y_vss + 0.15}]
 via via1 $x_sv $y_vss
-r m1 [expr {$x_dv - 0.3}] [expr {$y_vdd - 0.15}] $x_end [expr {$y_vdd + 0.15}]
-via via1 $x_dv $y_vdd
-foreach {x0 x1} [list $x_l0 $x_l1 $x_a0 $x_a1 $x_v0 $x_v1] {
-    r nwell [expr {$x0 - 0.4}] [expr {$y_pb - 0.6}] [expr {$x1 + 0.4}] [expr {$y_vdd + 0.5}]
+set x_vj [expr {$x_l1 + 0.8}]                 ;# VDD's step down to the ring's rail
+r m1 [expr {$x_dv - 0.3}] [expr {$y_vddl - 0.15}] [expr {$x_vj + 0.15}] [expr {$y_vddl + 0.15}]
+r m1 [expr {$x_vj - 0.15}] [expr {$y_vddr - 0.15}] [expr {$x_vj + 0.15}] [expr {$y_vddl + 0.15}]
+r m1 [expr {$x_vj - 0.15}] [expr {$y_vddr - 0.15}] $x_end [expr {$y_vddr + 0.15}]
+via via1 $x_dv $y_vddl
+foreach {x0 x1 y_p y_v} [list $x_l0 $x_l1 $y_pbl $y_vddl $x_a0 $x_a1 $y_pbr $y_vddr $x_v0 $x_v1 $y_pbr $y_vddr] {
+    r nwell [expr {$x0 - 0.4}] [expr {$y_p - 0.6}] [expr {$x1 + 0.4}] [expr {$y_v + 0.5}]
     # taps 2 um apart, centred on the well (the ring's mirror axis)
     set n [expr {int(($x1 - $x0 - 0.6) / 2.0) + 1}]
-    for {set i 0} {$i < $n} {incr i} { ntap [expr {($x0 + $x1) / 2.0 + ($i - ($n - 1) / 2.0) * 2.0}] $y_vdd }
+    for {set i 0} {$i < $n} {incr i} { ntap [expr {($x0 + $x1) / 2.0 + ($i - ($n - 1) / 2.0) * 2.0}] $y_v }
 }
 
 # ---- guard ring ------------------------------------------------------------------
 # p tap round the devices on TMIM and TMOS, 1 um clear of the wells, joined to
 # the VSS rail that closes it below.
-set y_rt [expr {$y_vdd + 1.2}]
+set y_rt [expr {$y_vddr + 1.2}]
 foreach x [list $x_r0 $x_r1] {
     box values [um [expr {$x - 0.085}]] [um $y_vss] [um [expr {$x + 0.085}]] [um [expr {$y_rt + 0.085}]]
     sky130::subconn_draw
@@ -253,7 +272,7 @@ foreach net {IREF TMIM TMOS RAMP VL VH VREF DUMP STM STS RST SELS REFH HOLD} {
     set x [lindex $span($net) 0]
     pin $net m3 [expr {$x - 0.2}] [expr {$ty($net) - 0.17}] [expr {$x + 0.2}] [expr {$ty($net) + 0.17}]
 }
-pin VDD m1 [expr {$x_dv - 0.3}] [expr {$y_vdd - 0.15}] [expr {$x_dv + 0.3}] [expr {$y_vdd + 0.15}]
+pin VDD m1 [expr {$x_dv - 0.3}] [expr {$y_vddl - 0.15}] [expr {$x_dv + 0.3}] [expr {$y_vddl + 0.15}]
 pin VSS m1 [expr {$x_sv - 0.3}] [expr {$y_vss - 0.15}] [expr {$x_sv + 0.3}] [expr {$y_vss + 0.15}]
 
 # ---- write -------------------------------------------------------------------
