@@ -1,7 +1,8 @@
 # Timer layout: TMIM and TMOS coupled unequally to their gates
 
 The TMIM and TMOS paths are placed as mirror images about the dump gate, but
-the first extraction of `layout/timer.tcl`, before commit 39400a0, gave the two references unequal couplings to the switches' gates, read from
+the first extraction of `layout/timer.tcl`, before commit 39400a0, gave the
+two references unequal couplings to the switches' gates, read from
 `build/extracted/timer.spice`:
 
 | pair | TMIM | TMOS (mirror net) |
@@ -32,3 +33,9 @@ After both: TMIM 11.73 fF, TMOS 11.70 fF of wiring; every mirror pair within
 0.03 fF (STMI 0.520 against STSI 0.525 fF, SELSB 2.084 against SELS
 2.093 fF). The nwell taps are centred on the ring's axis and the ring's sides
 stand 1.6 um from the outer lanes on both sides.
+
+With the ring's pfets lowered to just above its own tracks and the logic
+reordered (commit 58863bf) the wiring is TMIM 9.23 fF and TMOS 9.20 fF, the
+mirror pairs within 0.02 fF of each other; the largest difference left is
+REFHB (0.50 against 0.54 fF), whose lanes stand beside the ring on the VREF
+selects' side only.
