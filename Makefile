@@ -61,7 +61,7 @@ constants: build/constants/typical.json
 	$(PYTHON) scripts/gen_constants.py $(CONSTANTS_IN) build/constants/calib_constants_pkg.sv
 	$(PYTHON) scripts/gen_model_params.py $(CONSTANTS_IN) build/constants/model_params_pkg.sv
 
-build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfmeas.py benches/model_fit.py $(wildcard circuit/*.spice) benches/parts.spice benches/mixer_load.spice build/extracted/core.spice signoff/toplark.toml
+build/constants/typical.json: scripts/block_runs.py benches/trim.py benches/rfmeas.py benches/model_fit.py $(wildcard circuit/*.spice) benches/parts.spice benches/mixer_load.spice $(addprefix build/extracted/,$(addsuffix .spice,$(BLOCKS))) signoff/toplark.toml signoff/drawn.toml
 	$(PYTHON) scripts/block_runs.py $@
 
 # ---- extracted core, as sign-off simulates it ------------------------------------------

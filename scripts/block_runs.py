@@ -80,7 +80,18 @@ def header(folder, cap):
 
 
 def configuration():
-    return tomllib.loads(CONFIG.read_text())
+    """The whole circuit's configuration with its included files: their
+    [[cell]] lists added up, any other key taken where the file itself has
+    none (signoff's own rule: no include overrides another)."""
+    config = tomllib.loads(CONFIG.read_text())
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in tomllib.loads((ROOT / name).read_text()).items():
+            if key == "cell":
+                config.setdefault("cell", []).extend(value)
+            else:
+                config.setdefault(key, value)
+    return config
 
 
 def schematic(path):

@@ -75,7 +75,8 @@ def load_rows(path, root=ROOT):
     """Rows of a configuration and its included limits (the limits' first),
     and the corners that the limits lock, by name."""
     own = read_toml(path)
-    parts = [read_toml(root / own["include"])] if "include" in own else []
+    included = own.get("include", [])
+    parts = [read_toml(root / name) for name in ([included] if isinstance(included, str) else included)]
     parts.append(own)
     rows, corners = [], {}
     for data in parts:

@@ -86,9 +86,8 @@ def load_config(config, path, root=ROOT):
     """Rows and corners (by name) of a configuration and its included
     limits, in the limits file's order first."""
     own = read_toml(path)
-    parts = []
-    if "include" in own:
-        parts.append((read_toml(root / own["include"]), True))
+    included = own.get("include", [])
+    parts = [(read_toml(root / name), True) for name in ([included] if isinstance(included, str) else included)]
     parts.append((own, False))
 
     rows, corners = [], {}
