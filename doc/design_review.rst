@@ -324,8 +324,8 @@ The landed design (every locked row met at the five corners and the 20
 samples with the core extracted) was reviewed by reading its files, by a
 clean-clone CI run, by the closed loop at crossings of the specification's
 ranges that the five corners do not pair, and by timing the calibration
-transient. The cases below are that review's. R4-4, R4-8, R4-9 and R4-10
-belong to the drawn blocks and the receiver modes, which are not built yet.
+transient. The cases below are that review's. R4-9 belongs to the receiver
+modes, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +386,21 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
      - ``make clock-check`` (``signoff/clock/clock.toml``): code, counts,
        supply and t_done against the analog clock at the five corners
        (``trim-event-clock.md``); CI time in the README.
+   * - R4-4
+     - The logic's clock never stopped: the flow's power report gave the
+       logic 1.29 mW at its fast corner, more than the timer, comparator
+       and mirror together, for a state machine that waits in amplify
+       mode.
+     - minor
+     - The counters, the search and the state registers run on the kit's
+       clock gate (``sky130_fd_sc_hd__dlclkp_1``, ``rtl/clock_gate.sv``),
+       closed in amplify mode; the free clock's branch is built of small
+       buffers without the delay chain that balanced it to the gated one
+       (``logic-clock-gate-power.md``). The flow bench reads the power from
+       the routed netlist's own gate-level activity, in amplify mode and
+       while calibrating.
+     - Row amplify_power (at most 90 uW at the fast corner); the datasheet's
+       supply.
    * - R4-5
      - The stretch IIP3 was taken at code 16 at every corner, up to 11 LSB
        off the tank's centre at the MIM corners.
@@ -413,6 +428,32 @@ belong to the drawn blocks and the receiver modes, which are not built yet.
      - The parts name the run and the configurations; the README has one
        results table and its run; the CI times are in ``ci-time.md``.
      - ``tests/test_datasheet.py``; read at review.
+   * - R4-8
+     - Every whole-circuit row was labelled "on the schematic": the timer,
+       comparator and mirror were not drawn, and their wire loads were
+       estimates.
+     - minor
+     - Each drawn by a Magic script of its own (``layout/timer.tcl``,
+       ``comparator.tcl``, ``biasmirror.tcl``) with the matching of the
+       plan's table, signed off alone by a configuration of its own with
+       one row on the block, and simulated as extracted in every
+       whole-circuit run (``signoff/drawn.toml``); ``wires.spice`` keeps
+       the routes between the blocks.
+     - Configurations ``signoff/timer.toml`` (timer_block_leak),
+       ``comparator.toml`` (cmp_layout_delay_diff) and ``biasmirror.toml``
+       (DRC, LVS, extraction, the row); every whole-circuit row on the four
+       extracted blocks.
+   * - R4-10
+     - Gating every register but the synchronizers would stop the output
+       registers, which take the mode one clock after the state: AMP_EN
+       and DONE would never rise.
+     - serious
+     - AMP_EN, DONE, the timer controls, CMPEN, the code and ERR stay on
+       the free clock with both synchronizers; the code and ERR load on the
+       same edges as before the gate.
+     - Logic-bench checks gated_entry (AMP_EN and DONE up one clock after
+       the gate closes), gate_open and gated_hold; the planted fault
+       ``tests/faults/outputs_gated.patch`` fails logic_bench; loop_done.
    * - R4-11
      - The step's arithmetic compared a linear change with a logarithmic
        window and left out the trimmed code's own offset (about 2.3% of

@@ -25,7 +25,9 @@ from rfmeas import MeasureError  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
 import crossings_table  # noqa: E402
 
-CONFIGS = {"toplark": "signoff/toplark.toml", "core": "signoff/core.toml"}
+CONFIGS = {"toplark": "signoff/toplark.toml", "core": "signoff/core.toml", "timer": "signoff/timer.toml",
+           "comparator": "signoff/comparator.toml", "biasmirror": "signoff/biasmirror.toml"}
+DRAWN = ("core", "timer", "comparator", "biasmirror")
 VALUES_HEADER = crossings_table.VALUES_HEADER
 TYPICAL = "tt"
 CENTRE_HZ = 4.0e9
@@ -36,9 +38,10 @@ LOGIC_VDD = 1.8
 
 # where each bench's figures come from
 SOURCES = {
-    "trim": "extracted core", "stab": "extracted core", "iip3": "extracted core",
+    "trim": "extracted blocks", "stab": "extracted blocks", "iip3": "extracted blocks",
+    "timer": "extracted blocks", "comparator": "extracted blocks",
     "step": "extracted core", "wiring": "extracted core",
-    "rf": "schematic", "timer": "schematic", "comparator": "schematic",
+    "rf": "schematic lna and bank",
     "model": "model", "logic": "logic bench", "flow": "flow",
 }
 
@@ -103,7 +106,7 @@ def load_config(config, path, root=ROOT):
             if "min" not in spec and "max" not in spec:
                 raise DatasheetError(f"{path}: row {name} has no limit")
             bench, figure = figure.split(".", 1)
-            if bench not in SOURCES:
+            if config == "toplark" and bench not in SOURCES:
                 raise DatasheetError(f"{path}: row {name}: no source is known for bench {bench}")
             rows.append(Row(config, name, bench, figure, spec.get("min"), spec.get("max"), unit, about,
                             bool(spec.get("stretch", False)), locked))
@@ -265,6 +268,8 @@ def named(run):
 
 
 def source(row):
+    if row.config != "toplark":
+        return f"extracted {row.config} alone ({row.bench})"
     return f"{SOURCES[row.bench]} ({row.bench})"
 
 
@@ -303,8 +308,9 @@ def rows_part(build, run, entries):
          [item for item in entries if item.row.config == "toplark" and item.row.locked]),
         ("The design's own rows, which hold the design-review findings, are given in the following table.",
          [item for item in entries if item.row.config == "toplark" and not item.row.locked]),
-        ("The drawn core's rows, judged in its own configuration, are given in the following table.",
-         [item for item in entries if item.row.config == "core"]),
+        ("The drawn blocks' rows, each judged in the block's own configuration, are given in the following "
+         "table.",
+         [item for item in entries if item.row.config in DRAWN]),
     ]
     out = [head(run), f".. |run| replace:: {text(run)}\n\n",
            "The figures are read from signoff's ``spec/values.csv`` and ``report.json`` of both "
@@ -357,7 +363,7 @@ def timing_part(build, run, corners):
                       f"{figures['code_best']:.0f}", f"{figures['t_done_us']:.1f}",
                       "yes" if figures["cal_done"] == 1 else "no"])
     return (head()
-            + f"In the run {named(run)}, the trim bench's closed loop on the extracted core gave the counts, "
+            + f"In the run {named(run)}, the trim bench's closed loop on the extracted blocks gave the counts, "
               "codes and calibration times in the following table. A count is in half clock periods (10 ns), "
               "and the time runs from the start of the transient to DONE.\n\n"
             + list_table((12, 14, 14, 10, 12, 18, 12),
@@ -398,7 +404,7 @@ def floor_part(build, run, corners, model_run):
            f"The junction capacitance at OUT and the untracked part of the code at each corner of the run "
            f"{named(run)} are given in the following table. The junctions are read from the rf bench (schematic lna and "
            "bank at code 16, whose tank lacks the extracted core's wiring on OUT). The codes are the trim "
-           "bench's, on the extracted core. k_true is the code, as a real number, at which the gain peak "
+           "bench's, on the extracted blocks. k_true is the code, as a real number, at which the gain peak "
            "crosses 4.0 GHz, and the code of the counts is the one that the logic's arithmetic gives "
            "before rounding.\n\n",
            list_table(widths, header, lines)]
@@ -472,7 +478,7 @@ def supply_part(build, run, entries, flow_run):
     if idd is None or idd.typical is None:
         raise DatasheetError("no idd_amp value at tt")
     lines = [["analog supply VDD, amplify mode", f"{number(idd.typical)} mA",
-              "trim bench, extracted core, transient after calibration at tt"]]
+              "trim bench, extracted blocks, transient after calibration at tt"]]
     out = [head(), f"The supply figures of the run {named(run)} are given in the following table.\n\n"]
     if flow_run:
         logs = sorted((build / "toplark" / "spec" / "flow").glob("*/command.log"))
@@ -497,20 +503,23 @@ def supply_part(build, run, entries, flow_run):
 
 
 def layout_part(build, run):
-    """Section 9: area, DRC and LVS of the drawn core."""
-    report = read_report(build / "core" / "report.json")
-    area = report["figures"].get("core.area_um2")
-    if area is None:
-        raise DatasheetError(f"{build}/core/report.json: no core.area_um2")
-    lines = [["area", f"{area:.0f} um\\ :sup:`2`"]]
-    for check in ("drc", "lvs"):
-        items = report["checks"].get(check, {}).get("items", [])
-        if not items:
-            raise DatasheetError(f"{build}/core/report.json: no {check} item")
-        lines.append([check.upper(), "; ".join(f"{item['status']}, {text(item.get('text', ''))}" for item in items)])
-    return (head() + f"The drawn core's sign-off in the run {named(run)} gave the figures in the following "
-            "table.\n\n"
-            + list_table((20, 80), ["item", "result"], lines))
+    """Section 9: area, DRC and LVS of each drawn block."""
+    lines = []
+    for cell in DRAWN:
+        report = read_report(build / cell / "report.json")
+        area = report["figures"].get(f"{cell}.area_um2")
+        if area is None:
+            raise DatasheetError(f"{build}/{cell}/report.json: no {cell}.area_um2")
+        results = []
+        for check in ("drc", "lvs"):
+            items = report["checks"].get(check, {}).get("items", [])
+            if not items:
+                raise DatasheetError(f"{build}/{cell}/report.json: no {check} item")
+            results.append("; ".join(f"{item['status']}, {text(item.get('text', ''))}" for item in items))
+        lines.append([f"``{cell}``", f"{area:.0f} um\\ :sup:`2`", *results])
+    return (head() + f"The drawn blocks' sign-off, each in its own configuration, in the run {named(run)} gave the "
+            "figures in the following table.\n\n"
+            + list_table((14, 14, 30, 42), ["block", "area", "DRC", "LVS"], lines))
 
 
 # ---- plots ------------------------------------------------------------------------------------
@@ -643,14 +652,14 @@ def plot_loop(build, run, vdd, path):
 
 PLOTS = [
     ("datasheet_gain_codes.png", "Gain (the mixer input over half the source EMF) at codes 0, 16 and 31 at tt, "
-                                 "from the trim bench's code sweep on the extracted core. The shaded band is "
+                                 "from the trim bench's code sweep on the extracted blocks. The shaded band is "
                                  "4.0 GHz within 3%."),
     ("datasheet_gain_corners.png", "Gain after trim at each corner, at the code that the closed loop picked, "
-                                   "from the trim bench's AC run on the extracted core."),
+                                   "from the trim bench's AC run on the extracted blocks."),
     ("datasheet_nf.png", "Noise figure at 4.0 GHz after trim at each corner, from the trim bench's .noise run "
-                         "on the extracted core, against the limit and the stretch row."),
+                         "on the extracted blocks, against the limit and the stretch row."),
     ("datasheet_calibration.png", "The calibration transient at tt: RAMP against the two levels, then DONE "
-                                  "and the code bits, from the trim bench's closed loop on the extracted core."),
+                                  "and the code bits, from the trim bench's closed loop on the extracted blocks."),
 ]
 
 
