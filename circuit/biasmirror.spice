@@ -11,6 +11,9 @@
 * (sigma Vth 4 mV) at M1's gm/Id of 7 to 8/V is about 3% of M1's current,
 * and a larger replica costs M1's current density in supply (115 uA a
 * finger).
+* Drawn (layout/biasmirror.tcl), every finger of N0, N1, P0 and P1 has a
+* diffusion of its own, so that each sees the same diffusion length; no
+* junction is shared, which the ad, as, pd and ps below follow.
 .subckt biasmirror IIN VB EN VDD VSS
 
 * ---- input diode and first ratio ---------------------------------------------
@@ -18,17 +21,18 @@
 XN0   IIN  IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=8     w=1    nf=1
 +     ad=0.29   as=0.29   pd=2.58   ps=2.58                   $ 1 uA diode, 0.82 V
 XN1   PG   IIN  VSS  VSS  sky130_fd_pr__nfet_01v8  l=8     w=11   nf=11
-+     ad=1.74   as=2.03   pd=15.48  ps=18.06                  $ 11 of N0's finger, 11 uA, drawn 5 and 6 beside N0
++     ad=3.19   as=3.19   pd=28.38  ps=28.38                  $ 11 of N0's finger, 11 uA, drawn 5 and 6 beside N0
 
 * ---- second ratio ------------------------------------------------------------
 * L = 2 um: 1.1% of spread, and N1 keeps 0.39 V of drain at ss_cold.
 * Fingers of 4 um, 3 and 64 (the 64:3 ratio of 6:128 in the fewest fingers):
 * extracted, each finger is a device of its own, and 4 um at L = 2 um is a
-* bin (pshort_model.20) whose parameters pass their check at tt, ss and ff.
+* bin (pshort_model.20) whose parameters pass their check at tt, ss and ff
+* from -40 to 85 C.
 XP0   PG   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=2     w=12   nf=3
-+     ad=2.32   as=2.32   pd=17.16  ps=17.16                  $ 3 fingers, drawn at P1's centre
++     ad=3.48   as=3.48   pd=25.74  ps=25.74                  $ 3 fingers among P1's
 XP1   PS   PG   VDD  VDD  sky130_fd_pr__pfet_01v8  l=2     w=256  nf=64
-+     ad=37.12  as=39.44  pd=274.56 ps=291.72                 $ 64 fingers in two halves of 32, 235 uA
++     ad=74.24  as=74.24  pd=549.12 ps=549.12                 $ 64 fingers, 235 uA
 XPEN  VB   ENB  PS   VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4    nf=2
 +     ad=0.58   as=1.16   pd=4.58   ps=9.16                   $ output switch
 

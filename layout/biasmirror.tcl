@@ -5,18 +5,19 @@
 # gate contacts are left out (topc 0 or botc 0): the diffusion then sits
 # 0.155 um (nfet) or 0.18 um (pfet) towards that side, which place_d undoes.
 #
-#   VDD rail, n-taps ................................................ y = yp + 2.5
-#   P row:  D | P1 x32 | P0 x3 | P1 x32 | D    PEN  PI              y = yp
+#   VDD rail, n-taps ........................................... y = yp + 2.5
+#   P row:  D P1x16 P0 P1x16 P0 P1x16 P0 P1x16 D    PEN  PI        y = yp
 #   PG band (P row's gate contacts, N1's drains)
-#   N row:  D | N1 x5  | N0    | N1 x6  | D         NI   NR  NPD    y = 0
+#   N row:  D N1x5 N0 N1x6 D                        NI   NR  NPD   y = 0
 #   IIN band (N row's gate contacts)
 #   VSS rail, p-taps
 #
-# Sources of the P row rise to the VDD rail and those of the N row reach the
-# VSS band on metal 2; P1's drains (PS) run on metal 2 to PEN. The gates of
-# each row are one metal-1 band on its contact side, which the diodes' drains
-# (P0, N0) join. Dummies (gate, source and drain on the rail) close both ends
-# of both rows with the same finger as their row.
+# Every row finger is one cell with a diffusion of its own. Sources of the P
+# row rise to the VDD rail and those of the N row reach the VSS band on
+# metal 2; P1's drains (PS) run on metal 2 to PEN. The gates of each row are
+# one metal-1 band on its contact side, which the diodes' drains (P0, N0)
+# join. Dummies (gate, source and drain on the rail) close both ends of both
+# rows with the row's own finger.
 
 # ---- sizes -------------------------------------------------------------------
 set n_w   1.0     ;# N0 and N1, per finger: 1 by 8 um, strong inversion at 1 uA
@@ -26,10 +27,10 @@ set n1b   6
 set p_w   4.0     ;# P0 and P1, per finger: 4 um, the pfet bin at L 2 um whose
 set p_l   2.0     ;#   parameters pass their check, and half the fingers of 2 um
 set p0_nf 3       ;# P0: 12 um in 3 fingers
-set p1_nf 32      ;# P1: 256 um in two halves of 32 fingers
+set p1_nf 64      ;# P1: 256 um in 64 fingers
 set nr_w  5.0     ;# NR: M1's finger (core.tcl), same generator and orientation
 set nr_l  0.15
-set gap   0.5     ;# diffusion to diffusion between the cells of a row
+set gap   0.3     ;# diffusion to diffusion between a row's fingers
 
 set yp    3.5     ;# P row's diffusion centre; the N row's is 0
 
@@ -37,17 +38,12 @@ set yp    3.5     ;# P row's diffusion centre; the N row's is 0
 source [file join [file dirname [info script]] draw.tcl]
 # place a cell by its diffusion centre; s is the offset of a one-sided cell
 proc place_d {cell x y s} { place $cell $x [expr {$y - $s}] }
-# x of contact k of a row cell of nf fingers centred at x0
-proc cx {x0 nf p k} { return [expr {$x0 + ($k - $nf / 2.0) * $p}] }
 
 # ---- cells -------------------------------------------------------------------
 cellname rename (UNNAMED) biasmirror
-set ncell(a) [gen sky130_fd_pr__nfet_01v8 w $n_w l $n_l nf $n1a guard 0 topc 0]
-set ncell(0) [gen sky130_fd_pr__nfet_01v8 w $n_w l $n_l nf 1    guard 0 topc 0]
-set ncell(b) [gen sky130_fd_pr__nfet_01v8 w $n_w l $n_l nf $n1b guard 0 topc 0]
-set pcell(1) [gen sky130_fd_pr__pfet_01v8 w $p_w l $p_l nf $p1_nf guard 0 topc 0]
-set pcell(0) [gen sky130_fd_pr__pfet_01v8 w $p_w l $p_l nf $p0_nf guard 0 topc 0]
-set pcell(d) [gen sky130_fd_pr__pfet_01v8 w $p_w l $p_l nf 1 guard 0 topc 0]
+# one finger each: the rows' fingers and dummies are all the same cell
+set nfin [gen sky130_fd_pr__nfet_01v8 w $n_w l $n_l nf 1 guard 0 topc 0]
+set pfin [gen sky130_fd_pr__pfet_01v8 w $p_w l $p_l nf 1 guard 0 topc 0]
 # NR with a dummy finger each side in the same diffusion, so that its two
 # fingers have inner neighbours as M1's have
 set nr   [gen sky130_fd_pr__nfet_01v8 w $nr_w l $nr_l nf 4 guard 0]
@@ -72,70 +68,73 @@ set y_ps   [expr {$yp + 0.5}]       ;# PS on metal 2, over the P row
 set y_vb   [expr {$yp - 0.5}]       ;# VB on metal 3
 
 # ==============================================================================
-# P row: dummy, P1 half, P0, P1 half, dummy (P0 at the centre of P1)
+# P row: 67 fingers and a dummy at each end, P0's three among P1's 64
 # ==============================================================================
-# Contact roles: s rises to VDD, d takes a via to PS, g falls to the gate band.
-set w1 [half $p1_nf $pp]; set w0 [half $p0_nf $pp]; set wd [half 1 $pp]
-set x_p0  0.0
-set x_p1a [expr {-$w0 - $gap - $w1}]
-set x_p1b [expr {$w0 + $gap + $w1}]
-set x_pda [expr {$x_p1a - $w1 - $gap - $wd}]
-set x_pdb [expr {$x_p1b + $w1 + $gap + $wd}]
-proc prow {cell x nf roles} {
-    global pp yp hp y_pg1 y_vdd1 y_ps
-    place_d $cell $x $yp 0.18
-    for {set k 0} {$k <= $nf} {incr k} {
-        set c [cx $x $nf $pp $k]
-        switch [lindex $roles [expr {$k % [llength $roles]}]] {
-            s { r m1 [expr {$c - 0.115}] [expr {$yp + $hp - 0.1}] [expr {$c + 0.115}] [expr {$y_vdd1 + 0.1}] }
-            d { via via1 $c $y_ps }
-            g { r m1 [expr {$c - 0.115}] $y_pg1 [expr {$c + 0.115}] [expr {$yp - $hp + 0.1}] }
-        }
+# Every finger has its own diffusion, so that each sees the same diffusion
+# length (stress) and each ratio is its finger count. P0's fingers stand at
+# 16, 33 and 50 of the 67, the middle one at the row's centre: P0's centroid
+# is P1's, and P0 samples the row's length as P1 does. Sources rise to VDD;
+# P1's drains take a via to PS, P0's fall to the gate band (the diode). Each
+# half is the other's mirror image.
+set q     [expr {$p1_nf / 4}]
+set kinds [concat d [lrepeat $q 1] 0 [lrepeat $q 1] 0 [lrepeat $q 1] 0 [lrepeat $q 1] d]
+set wd    [half 1 $pp]                  ;# a finger's diffusion half width
+set ppx   [expr {2 * $wd + $gap}]       ;# finger to finger
+set mid   [expr {([llength $kinds] - 1) / 2}]
+set i 0
+foreach t $kinds {
+    set x [expr {($i - $mid) * $ppx}]
+    place_d $pfin $x $yp 0.18
+    if {$t eq "d"} {
+        # dummy: gate, source and drain under metal 1, up to the rail
+        r m1 [expr {$x - $wd + 0.03}] $y_pg1 [expr {$x + $wd - 0.03}] $y_vdd2
+    } else {
+        set side [expr {$i < $mid ? 1 : -1}]       ;# source on the outer side
+        set cs [expr {$x - $side * $pp / 2}]; set cd [expr {$x + $side * $pp / 2}]
+        r m1 [expr {$cs - 0.115}] [expr {$yp + $hp - 0.1}] [expr {$cs + 0.115}] [expr {$y_vdd1 + 0.1}]
+        if {$t eq "1"} { via via1 $cd $y_ps } else {
+            r m1 [expr {$cd - 0.115}] $y_pg1 [expr {$cd + 0.115}] [expr {$yp - $hp + 0.1}] }
     }
+    incr i
 }
-prow $pcell(1) $x_p1a $p1_nf {s d}
-prow $pcell(0) $x_p0  $p0_nf {s g}
-prow $pcell(1) $x_p1b $p1_nf {s d}
-# dummies: the whole finger under metal 1, up to the rail
-foreach x [list $x_pda $x_pdb] {
-    place_d $pcell(d) $x $yp 0.18
-    r m1 [expr {$x - $wd + 0.03}] $y_pg1 [expr {$x + $wd - 0.03}] $y_vdd2
-}
+set x_pda [expr {-$mid * $ppx}]; set x_pdb [expr {$mid * $ppx}]
+set x_p1l [expr {$x_pda + $ppx - $wd}]; set x_p1r [expr {$x_pdb - $ppx + $wd}]
 # PG: the gate contacts of all 67 fingers
-r m1 [expr {$x_p1a - $w1}] $y_pg1 [expr {$x_p1b + $w1}] $y_pg2
+r m1 $x_p1l $y_pg1 $x_p1r $y_pg2
 
 # ==============================================================================
-# N row: dummy, N1 (5), N0, N1 (6), dummy (N0 among N1's fingers)
+# N row: 12 fingers and a dummy at each end, N0 among N1's 11
 # ==============================================================================
-# Roles: v takes a via to the VSS band, d rises to PG, i falls to the gate band.
-set wa [half $n1a $np]; set w0n [half 1 $np]; set wb [half $n1b $np]; set wdn $w0n
-set x_n0  0.0
-set x_n1a [expr {-$w0n - $gap - $wa}]
-set x_n1b [expr {$w0n + $gap + $wb}]
-set x_nda [expr {$x_n1a - $wa - $gap - $wdn}]
-set x_ndb [expr {$x_n1b + $wb + $gap + $wdn}]
-proc nrow {cell x nf roles} {
-    global np hn y_iin1 y_pg2
-    place_d $cell $x 0 0.155
-    for {set k 0} {$k <= $nf} {incr k} {
-        set c [cx $x $nf $np $k]
-        switch [lindex $roles [expr {$k % [llength $roles]}]] {
-            v { via via1 $c 0 }
-            d { r m1 [expr {$c - 0.115}] [expr {$hn - 0.1}] [expr {$c + 0.115}] $y_pg2 }
-            i { r m1 [expr {$c - 0.115}] $y_iin1 [expr {$c + 0.115}] [expr {-$hn + 0.1}] }
-        }
+# One diffusion a finger, as in the P row. N0 stands 6th of the 12: 11 fingers
+# cannot pair round one, so N1's centroid is 0.55 of a finger pitch (4.9 um)
+# to N0's right. Sources take a via to the VSS band; N1's drains rise to PG,
+# N0's falls to the gate band (the diode).
+set nkinds [concat d [lrepeat $n1a 1] 0 [lrepeat $n1b 1] d]
+set wdn   [half 1 $np]
+set npx   [expr {2 * $wdn + $gap}]
+set n0i   [expr {$n1a + 1}]
+set i 0
+foreach t $nkinds {
+    set x [expr {($i - $n0i) * $npx}]
+    place_d $nfin $x 0 0.155
+    if {$t eq "d"} {
+        r m1 [expr {$x - $wdn + 0.03}] $y_vss2 [expr {$x + $wdn - 0.03}] $hn
+        via via1 $x 0
+    } else {
+        set side [expr {$i <= $n0i ? 1 : -1}]
+        set cs [expr {$x - $side * $np / 2}]; set cd [expr {$x + $side * $np / 2}]
+        via via1 $cs 0
+        if {$t eq "1"} {
+            r m1 [expr {$cd - 0.115}] [expr {$hn - 0.1}] [expr {$cd + 0.115}] $y_pg2
+        } else {
+            r m1 [expr {$cd - 0.115}] $y_iin1 [expr {$cd + 0.115}] [expr {-$hn + 0.1}] }
     }
+    incr i
 }
-nrow $ncell(a) $x_n1a $n1a {v d}
-nrow $ncell(0) $x_n0  1    {i v}
-nrow $ncell(b) $x_n1b $n1b {v d}
-foreach x [list $x_nda $x_ndb] {
-    place_d $ncell(0) $x 0 0.155
-    r m1 [expr {$x - $wdn + 0.03}] $y_vss2 [expr {$x + $wdn - 0.03}] $hn
-    via via1 $x 0
-}
+set x_nda [expr {-$n0i * $npx}]; set x_ndb [expr {($n1b + 1) * $npx}]
+set x_n1l [expr {$x_nda + $npx - $wdn}]; set x_n1r [expr {$x_ndb - $npx + $wdn}]
 # IIN: the gate contacts of all 12 fingers; VSS band over the row on metal 2
-r m1 [expr {$x_n1a - $wa}] $y_iin1 [expr {$x_n1b + $wb}] $y_iin2
+r m1 $x_n1l $y_iin1 $x_n1r $y_iin2
 r m2 [expr {$x_nda - 0.3}] -0.17 [expr {$x_ndb + 0.3}] 0.17
 
 # ==============================================================================
@@ -159,7 +158,7 @@ r m1 [expr {$x_pen - 0.385}] [expr {$yp - 1.435}] [expr {$x_pen + 1.13}] [expr {
 r m1 [expr {$x_pen + 0.9}] [expr {$yp - 1.435}] [expr {$x_pen + 1.13}] [expr {$yp + 1.435}]
 via via1 [expr {$x_pen + 1.015}] $yp
 # PS: P1's drains to PEN's sources
-r m2 [expr {$x_p1a - $w1}] [expr {$y_ps - 0.17}] [expr {$x_pen + 0.62}] [expr {$y_ps + 0.17}]
+r m2 $x_p1l [expr {$y_ps - 0.17}] [expr {$x_pen + 0.62}] [expr {$y_ps + 0.17}]
 
 # ---- inverter: PI over NI, EN between their gate contacts, ENB on metal 2
 place_d $pi $x_inv $yp 0.18
@@ -211,7 +210,7 @@ r nwell [expr {$x_l - 0.2}] [expr {$yp - $hp - 0.5}] $x_nw [expr {$y_vdd2 + 0.4}
 # ==============================================================================
 # Ports, in the schematic's order
 # ==============================================================================
-pin IIN m1 [expr {$x_n1a - $wa}] $y_iin1 [expr {$x_n1a - $wa + 1.0}] $y_iin2
+pin IIN m1 $x_n1l $y_iin1 [expr {$x_n1l + 1.0}] $y_iin2
 pin VB  m3 [expr {$x_npd - 0.2}] [expr {$y_vb - 0.2}] [expr {$x_npd + 0.42}] [expr {$y_vb + 0.2}]
 pin EN  m1 [expr {$x_inv - 0.145}] 1.0 [expr {$x_inv + 0.145}] 1.6
 pin VDD m1 $x_l $y_vdd1 [expr {$x_l + 1.0}] $y_vdd2
