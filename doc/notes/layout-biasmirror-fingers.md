@@ -31,6 +31,9 @@ from the calibration loop's log:
 | drawn, 4 um fingers | 370 | 2498 | 14,174 | 89.5 s |
 | drawn, 2 um fingers (a copy, not kept) | 437 | 2833 | 14,137 | 112.7 s |
 
+The drawn rows of this table are commit a8f41e7's layout; commit 511935d
+(one diffusion a finger) extracts the same 370 devices and 2498 equations,
+and its loop deck took 81.3 s in a later run at a load average of 3 to 4.
 The 4 um fingers take 23 s off the loop deck against 2 um ones; the drawn
 mirror still adds about 10 s (12%) to it against the schematic one.
 
