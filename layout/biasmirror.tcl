@@ -1,5 +1,5 @@
 # ==============================================================================
-# biasmirror.tcl: bias mirror, two common-centroid ratio rows and M1's replica
+# biasmirror.tcl: bias mirror, the two ratio rows and M1's replica
 # ==============================================================================
 # Units are um. Every cell origin is its device centre, except where a side's
 # gate contacts are left out (topc 0 or botc 0): the diffusion then sits
@@ -106,7 +106,7 @@ r m1 $x_p1l $y_pg1 $x_p1r $y_pg2
 # N row: 12 fingers and a dummy at each end, N0 among N1's 11
 # ==============================================================================
 # One diffusion a finger, as in the P row. N0 stands 6th of the 12: 11 fingers
-# cannot pair round one, so N1's centroid is 0.55 of a finger pitch (4.9 um)
+# cannot pair round one, so N1's centroid is 0.55 of a finger pitch (4.8 um)
 # to N0's right. Sources take a via to the VSS band; N1's drains rise to PG,
 # N0's falls to the gate band (the diode).
 set nkinds [concat d [lrepeat $n1a 1] 0 [lrepeat $n1b 1] d]
