@@ -14,7 +14,7 @@ RTL_SYNTH    := $(filter-out rtl/calib_cosim.sv,$(RTL_SOURCES))
 LOGIC_TB     := $(sort $(wildcard tests/logic/*.sv))
 LOGIC_CASES  := tests/cases/logic_cases.txt
 
-CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS      := $(filter-out %.limits.toml signoff/drawn.toml,$(wildcard signoff/*.toml))
 # drawn blocks: one Magic script each under layout/ (draw.tcl is their helpers)
 BLOCKS       := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 

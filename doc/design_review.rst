@@ -441,8 +441,8 @@ modes, which are not built yet.
        the routes between the blocks.
      - Configurations ``signoff/timer.toml`` (timer_block_leak),
        ``comparator.toml`` (cmp_layout_delay_diff) and ``biasmirror.toml``
-       (DRC, LVS, extraction, the row); every whole-circuit row on the four
-       extracted blocks.
+       (mirror_m1_current), each with DRC, LVS and extraction; every
+       whole-circuit row on the four extracted blocks.
    * - R4-10
      - Gating every register but the synchronizers would stop the output
        registers, which take the mode one clock after the state: AMP_EN

@@ -11,14 +11,14 @@ package model_params_pkg;
 
   // tank and input loop, fitted at codes 0 and 31
   localparam real LD_H                = 2.000000000e-09;  // Ld
-  localparam real STEP_F              = 1.227255675e-14;  // bank step at typical MIM
-  localparam real FIXED_MIM_F         = 4.591765674e-13;  // fixed MIM on OUT, a steps
-  localparam real GATE_F              = 1.354809530e-14;  // MOS gate capacitance on OUT, b steps
-  localparam real UNTRACKED_F         = 1.573003121e-13;  // junctions and wiring, seen by neither reference
-  localparam real STEP_MU             = 1.181565240e+00;  // share of the MIM spread that a step follows
-  localparam real LOSS_FLAT_S         = 8.716454041e-04;  // tank conductance, flat part
-  localparam real LOSS_COIL_S         = 3.361976253e-03;  // tank conductance at 4 GHz that falls as 1/f^2
-  localparam real GM_S                = 7.009757184e-02;  // input loop to tank current
+  localparam real STEP_F              = 1.227573098e-14;  // bank step at typical MIM
+  localparam real FIXED_MIM_F         = 4.592207574e-13;  // fixed MIM on OUT, a steps
+  localparam real GATE_F              = 1.355119635e-14;  // MOS gate capacitance on OUT, b steps
+  localparam real UNTRACKED_F         = 1.572943342e-13;  // junctions and wiring, seen by neither reference
+  localparam real STEP_MU             = 1.181865746e+00;  // share of the MIM spread that a step follows
+  localparam real LOSS_FLAT_S         = 8.698103389e-04;  // tank conductance, flat part
+  localparam real LOSS_COIL_S         = 3.364405375e-03;  // tank conductance at 4 GHz that falls as 1/f^2
+  localparam real GM_S                = 7.003938258e-02;  // input loop to tank current
   localparam real INPUT_HZ            = 3.725000000e+09;  // input loop centre
   localparam real INPUT_QUALITY       = 9.250000000e-01;  // input loop Q
 
@@ -30,7 +30,7 @@ package model_params_pkg;
   localparam real VDD_V               = 1.800000000e+00;
   localparam real CLOCK_HZ            = 5.000000000e+07;
   localparam real COMPARATOR_DELAY_NS = 2.500000000e+01;
-  localparam real REFERENCE_MIM_F     = 1.117627500e-11;  // 447.0510 counts
-  localparam real REFERENCE_MOS_F     = 1.031920500e-11;  // 412.7682 counts
+  localparam real REFERENCE_MIM_F     = 1.117612500e-11;  // 447.0450 counts
+  localparam real REFERENCE_MOS_F     = 1.031845500e-11;  // 412.7382 counts
 
 endpackage
