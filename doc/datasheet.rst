@@ -73,8 +73,10 @@ otherwise. The measured figures are given in section 5.
 ================
 
 The analog blocks and the calibration logic are connected as shown below.
-The drawn core holds the LNA devices, the bank and the reference pair. The
-other analog blocks are simulated as schematics with estimated wire loads.
+The drawn core holds the LNA devices, the bank and the reference pair; the
+timer, the comparator and the bias mirror are drawn too, and every analog
+block is simulated as extracted from its layout, with estimated routes
+between the blocks and lumped coils.
 
 ::
 
@@ -247,13 +249,20 @@ starting high, rising early and rising late.
 
 The tables below give every row of the Toplark specification and of the
 design's own configuration, as measured in the run “|run|”. The
-source column says where each figure comes from. "Extracted core" is the
-drawn core extracted (capacitance only) with the other blocks as schematics
-with estimated wire loads. The core's own rows take the extracted core alone
-with the lumped coils, a bench bias and the mixer load. "Schematic" is a
-block bench on schematic blocks. "Model", "logic bench" and "flow" are the
-real-number model against the extracted core, the logic's own testbench and
-the logic's OpenROAD run. A stretch row is printed and gates nothing.
+source column says where each figure comes from. "Extracted blocks" is the
+whole circuit, or a block bench, with the four drawn blocks extracted
+(capacitance only), the lumped coils and estimated routes between the
+blocks; signoff's own table labels such a row "on the schematic", because
+the coils, the routes and the kit's logic buffers of the bench have no
+layout. "Extracted core" is the core's own configuration: the extracted core
+alone with the lumped coils, a bench bias and the mixer load. "Extracted
+NAME alone" is a drawn block's own configuration, its block bench on the
+extracted block. "Schematic lna and bank" is the rf bench, which takes the
+amplifier and the bank from their schematics (with the extracted mirror), so
+that the junctions on OUT can be read by device. "Model", "logic bench" and
+"flow" are the real-number model against the extracted blocks, the logic's
+own testbench and the logic's OpenROAD run. A stretch row is printed and
+gates nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -347,26 +356,55 @@ the logic's estimate rounds the other way), and the gain peak at the code picked
 
 In amplify mode the comparator's tail is off, the references are held at
 VSS, and IREF flows into the bias mirror. The analog supply current is taken
-from the trim bench's transient after calibration. The calibration logic
-keeps its clock in amplify mode, and its share is an estimate from the
-OpenROAD flow's power report, not a simulation of the logic's own activity.
-The current during calibration is not measured as a figure.
+from the trim bench's transient after calibration. In amplify mode the
+calibration logic's counters, search and state registers stop on the kit's
+clock gate, and only its synchronizers, output registers and the gate
+itself take the clock. Its power is an estimate from the OpenROAD flow's
+power report at the fast corner, with the activity of a gate-level run of
+the routed logic around the real-number model: once from the reset's release
+to DONE, once over 10 us of amplify mode. The analog current during
+calibration is not measured as a figure.
 
 .. include:: datasheet_supply.rst
 
 9. Layout
 =========
 
-The drawn core holds M1 and M2 in fingers, the bank and
-its fixed units as one array with OUT on one top-metal strap, and the
+Four blocks are drawn, each by a Magic script of its own from the kit's
+device generators, signed off alone and simulated as extracted in every
+whole-circuit figure. The drawn core holds M1 and M2 in fingers, the bank
+and its fixed units as one array with OUT on one top-metal strap, and the
 reference array beside it in the same unit geometry, with a ring of dummy
-units around both. The coils are not drawn. The picture below is made by
-``scripts/layout_png.py`` from the GDS that ``layout/core.tcl`` builds.
+units around both. The timer draws the TMIM and TMOS paths (reset, RAMP
+select and steering gate) as mirror images about the dump gate inside a
+guard ring, and its two VREF selects alike. The comparator's input pair is a
+common-centroid row with dummies at both ends, its load interdigitated with
+the inverter's pfet beside it, and its tail stacks and reference diode in
+one row. The bias mirror's ratios are common-centroid rows with dummies, and
+its replica is drawn in M1's finger. The coils are not drawn, and the routes
+between the blocks are estimates. The pictures below are made by
+``scripts/layout_png.py`` from the GDS that each ``layout/NAME.tcl`` builds
+(drawing layers only).
 
 .. figure:: core_layout.png
    :width: 640
 
-   The drawn core (drawing layers only).
+   The drawn core.
+
+.. figure:: timer_layout.png
+   :width: 640
+
+   The ramp timer.
+
+.. figure:: comparator_layout.png
+   :width: 640
+
+   The ramp comparator.
+
+.. figure:: biasmirror_layout.png
+   :width: 640
+
+   The bias mirror.
 
 .. include:: datasheet_layout.rst
 

@@ -27,20 +27,26 @@ stays within 3% of 4.0 GHz at every corner.
 ```
 
 The blocks are one SPICE subcircuit a file under `circuit/`; their ports are
-listed in the following table. The drawn core is `core` (the LNA devices, the
-bank and the reference pair), laid out by `layout/core.tcl`.
+listed in the following table. Four blocks are drawn, each by a Magic script
+of its own from the kit's device generators (`layout/NAME.tcl`, with the few
+helpers they share in `layout/draw.tcl`), signed off alone by a configuration
+of its own (`signoff/NAME.toml`, kind analog, one row on the block) and
+simulated as extracted in every whole-circuit run: `core` (the LNA devices,
+the bank and the reference pair), `timer`, `comparator` and `biasmirror`.
+The coils are a model (the kit has no inductor), and `wires` holds the
+estimated routes between the drawn blocks.
 
 | cell         | ports                                                         | contents |
 |--------------|---------------------------------------------------------------|----------|
-| `core`       | GX S OUT VB TMIM TMOS B0..B4 VDD VSS                           | `lna`, `bank` and `refpair`, drawn |
+| `core`       | GX S OUT VB TMIM TMOS B0..B4 VDD VSS                           | `lna`, `bank` and `refpair`; drawn (`layout/core.tcl`) |
 | `lna`        | GX S OUT VB VDD VSS                                            | M1, M2, Cdc, Rb, Rdeq |
 | `bank`       | OUT B0 B1 B2 B3 B4 VDD VSS                                     | 31 identical slices (bit k has 2^k), each a MIM unit, an nfet switch and a pfet pull-up; 25 fixed units; bit-line decoupling |
 | `refpair`    | TMIM TMOS VSS                                                  | 10 pF MIM (the bank's unit cell) and 10 pF nfet-gate references |
 | `coils`      | A B (parameter l)                                              | L with series R, Q = 10 at 4 GHz |
-| `biasmirror` | IIN VB EN VDD VSS                                              | input diode, two-stage ratio, replica of M1 |
-| `timer`      | IREF TMIM TMOS RAMP VL VH VREF DUMP STM STS RST SELS REFH HOLD VDD VSS | transmission-gate steering and selects, resets, amplify-mode hold |
-| `comparator` | INP INN OUT EN VDD VSS                                         | 5-transistor OTA with mirrored tail, inverter |
-| `wires`      | RFIN GX S OUT IREF TMIM TMOS RAMP VREF VSS                     | estimated wire loads outside the core |
+| `biasmirror` | IIN VB EN VDD VSS                                              | input diode, two-stage ratio, replica of M1; drawn (`layout/biasmirror.tcl`): ratios in common-centroid rows with dummies, the replica in M1's finger |
+| `timer`      | IREF TMIM TMOS RAMP VL VH VREF DUMP STM STS RST SELS REFH HOLD VDD VSS | transmission-gate steering and selects, resets, amplify-mode hold; drawn (`layout/timer.tcl`): the TMIM and TMOS paths mirrored inside a guard ring |
+| `comparator` | INP INN OUT EN VDD VSS                                         | 5-transistor OTA with mirrored tail, inverter; drawn (`layout/comparator.tcl`): common-centroid pair with dummies, interdigitated load |
+| `wires`      | RFIN GX S OUT IREF TMIM TMOS RAMP VREF VSS                     | estimated routes between the blocks and to the RF pins |
 | `toplark`    | RFIN OUT IREF VL VH CMP B0..B4 AMP_EN STM STS RST SELS REFH CMPEN VDD VSS | top level |
 
 The calibration logic is SystemVerilog under `rtl/`. In the benches it runs in
@@ -48,9 +54,15 @@ Icarus through ngspice's d_cosim, and each of its outputs reaches its gate
 through the kit's `sky130_fd_sc_hd__buf_2`. It returns round(k*) with
 k* = (k0 - a m - b s) / (1 + mu m), where 1 + m and 1 + s are the MIM and MOS
 counts over their typical values and mu is the share of the MIM corner that
-one bank step follows.
+one bank step follows. In amplify mode its counters, search and state
+registers stop on the kit's clock gate (`sky130_fd_sc_hd__dlclkp_1`); the
+synchronizers and the output registers (AMP_EN, DONE, the timer controls,
+the code and ERR) stay on the free clock, since they take the mode one clock
+after the state.
 
-![core layout](doc/core_layout.png)
+| core | timer | comparator | bias mirror |
+|---|---|---|---|
+| ![core layout](doc/core_layout.png) | ![timer layout](doc/timer_layout.png) | ![comparator layout](doc/comparator_layout.png) | ![bias mirror layout](doc/biasmirror_layout.png) |
 
 ## 2. Results
 
@@ -177,8 +189,8 @@ Two commands do all of the set-up on a fresh machine of this project's kind
 
 | command     | what it does |
 |-------------|--------------|
-| `make trim` | installs the Python packages it imports (numpy, pytest, pytest-xdist, matplotlib), builds the logic image and the layout, and runs the closed loop at typical on the extracted core: the calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
-| `make test` | installs the same packages, builds from source (the logic image, the layout and its extraction), runs the typical block runs and the constants package beside the tests (`pytest` on four workers, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, side by side, and prints `signoff/pending`; this is what `.ci/run` calls |
+| `make trim` | installs the Python packages it imports (numpy, pytest, pytest-xdist, matplotlib), builds the logic image and the layouts, and runs the closed loop at typical on the extracted blocks: the calibration transient picks the code, then AC and .noise at that code; prints the code and every figure of the rows |
+| `make test` | installs the same packages, builds from source (the logic image, the four layouts and their extraction), runs the typical block runs and the constants package beside the tests (`pytest` on four workers, the Icarus testbench), then `signoff run` on each configuration in `signoff/`, side by side, and prints `signoff/pending`; this is what `.ci/run` calls |
 
 The other targets are listed in the following table. Only `make flow` is
 also part of CI, through the flow bench.
@@ -189,14 +201,15 @@ also part of CI, through the flow bench.
 | `make crossings` | runs the closed loop (the trim bench) and the rf, stab, timer, comparator and step benches at the 23 corners of `signoff/crossings/crossings.toml` (tt, the crossings of the specification's ranges that the five corners do not pair, sf and fs at both temperatures, supplies and MIM corners) in one `signoff sim` run, then writes the table of every row at every crossing (`scripts/crossings_table.py`, `build/crossings/table.md`); outside CI, recorded in `doc/notes/corner-crossings.md` |
 | `make clock-check` | runs the trim bench with its event-domain clock and with the former analog PULSE clock at the five locked corners (`signoff/clock/clock.toml`) and compares the code, counts, DONE time and supply (`scripts/clock_check.py`); outside CI, recorded in `doc/notes/trim-event-clock.md` |
 | `make model-sweep` | closes the logic around the real-number model over a grid of 49 MIM spreads (-12 to +12%) by 41 MOS-gate spreads (-10 to +10%) and records the code and centre error at every point in `doc/model_sweep.csv` and `doc/model_sweep.png` |
-| `make flow` | runs the logic through the stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast corners) and prints the worst slacks, the route violations and the power estimate |
+| `make flow` | runs the logic through the stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast corners) and prints the worst slacks, the route violations and the logic's power at the fast corner while calibrating and in amplify mode, from the routed netlist's own activity in a gate-level run (`flow/activity_tb.sv`) |
+| `make layout`, `make extract` | draw every block with its Magic script (`layout/NAME.tcl`, in `build/layout/NAME/`) and extract each as sign-off simulates it (`build/extracted/NAME.spice`); `make doc/NAME_layout.png` draws its picture |
 | `make datasheet RUN="..." CROSSINGS_RUN="..."` | rewrites the datasheet's generated tables and plots (`doc/datasheet_*.rst`, `doc/datasheet_*.png`) from `build/signoff` and, for the code's margin at the crossings, `build/crossings`, naming both runs |
 
 ## 4. Tools
 
 The project needs the sign-off command `signoff` (installed on the machine,
 `signoff help`). It judges every row of the specification at the five corners
-and over the mismatch samples, and the drawn core's DRC, LVS and extraction.
+and over the mismatch samples, and each drawn block's DRC, LVS and extraction.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list `signoff/pending`, which CI prints.
 It also needs ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog 13,
@@ -209,12 +222,12 @@ pytest, pytest-xdist, numpy and matplotlib (installed by both commands).
 | folder | contents |
 |--------|----------|
 | `circuit/` | the analog blocks, one subcircuit a file |
-| `layout/` | `core.tcl`, the Magic script that draws the core from the kit's generators |
-| `rtl/` | calibration logic; `calib_constants_pkg.sv` is generated by `scripts/gen_constants.py` from `scripts/block_runs.py` |
+| `layout/` | one Magic script a drawn block (`core.tcl`, `timer.tcl`, `comparator.tcl`, `biasmirror.tcl`), each drawing from the kit's device generators, and `draw.tcl`, the helpers they share |
+| `rtl/` | calibration logic and its clock gate (`clock_gate.sv`); `calib_constants_pkg.sv` is generated by `scripts/gen_constants.py` from `scripts/block_runs.py` |
 | `model/` | real-number SystemVerilog model: `tank_model.sv` (tank, input loop and gain), `ramp_timer_model.sv` (references, timer and comparator), `toplark_model.sv`; `model_params_pkg.sv` is generated by `scripts/gen_model_params.py` from the typical block runs |
-| `flow/` | the logic's ORFS configuration, constraints and the flow script `run.sh` |
-| `benches/` | ngspice decks, the trim bench (`trim.py`), the model bench (`model.py`, `model_fit.py`, `model_tb.sv`), the logic benches (`logic.py`, `logic_tb.sv`, `logic_reset_tb.sv`), the post script of the sweeps (`sweep.py`) and the measurements (`rfmeas.py`, `out_wiring.py`) |
-| `signoff/` | the sign-off configurations (`toplark.toml`, the whole circuit; `core.toml`, the drawn core), the locked limits and the pending list; outside CI, `crossings/crossings.toml` (make crossings) and `clock/clock.toml` (make clock-check) |
+| `flow/` | the logic's ORFS configuration, constraints, the flow script `run.sh` and the gate-level activity bench `activity_tb.sv` |
+| `benches/` | ngspice decks (among them the blocks' own, `timer_block.sp` and `biasmirror.sp`), the trim bench (`trim.py`), the model bench (`model.py`, `model_fit.py`, `model_tb.sv`), the logic benches (`logic.py`, `logic_tb.sv`, `logic_reset_tb.sv`), the post script of the sweeps (`sweep.py`) and the measurements (`rfmeas.py`, `out_wiring.py`) |
+| `signoff/` | the sign-off configurations (`toplark.toml`, the whole circuit; `core.toml`, `timer.toml`, `comparator.toml` and `biasmirror.toml`, the drawn blocks), the whole circuit's cells (`drawn.toml`), the locked limits, the drawn blocks' corners (`blocks.limits.toml`) and the pending list; outside CI, `crossings/crossings.toml` (make crossings) and `clock/clock.toml` (make clock-check) |
 | `scripts/` | the block runs and the generators of the constants and model packages, the datasheet's parts (`datasheet.py`), the crossings' table (`crossings_table.py`), the clock comparison (`clock_check.py`) and the plots |
 | `tests/` | pytest tests, the Icarus testbench, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | the datasheet (`datasheet.rst` and its generated parts), design review table, design notes, the model sweep and the pictures |
