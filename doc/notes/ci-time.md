@@ -16,6 +16,7 @@ of `.ci/run` on a clean clone on 8 cores, with the commit it ran on.
 | 377e1a2 | 38 min 30 s | the logic's clock in the event domain (0.43 times the transient's time points) with a 2 ns maximum step: a trim run about 5.8 minutes beside seven others; the flow, which signoff starts only after every trim run has started, ran from 17 to 28 minutes of the whole circuit's sign-off (27.9 minutes for the rows, 3 for the faults), after 6 minutes of preparation and the core's sign-off |
 | 8c3e131 | 25 min 31 s | a 4 ns maximum step on the event clock (about 3.7 minutes a trim run beside seven others), the block runs one process a passive corner, the tests beside them, pytest on four workers, both sign-off runs side by side: 20.3 minutes for the whole circuit's rows, 2.9 for its faults |
 | ae70ef3 | 24 min 17 s | the same benches and circuits as 8c3e131 (comments, documents and the datasheet's scripts changed), the same verdicts |
+| b0c424f | 13 min 34 s | the four analog blocks extracted, three more drawn-block configurations (each a few minutes beside the whole circuit's), the logic on its clock gate; the rows' phase 654 s (a trim run's loop 148 s beside seven others); the run failed on the steering fault, whose patch did not yet draw the slip in the timer's layout |
 
 The 25 trim runs (five corners and 20 samples) dominate: 93% of each is the
 calibration transient (`trim-transient-profile.md`, `trim-event-clock.md`).
@@ -23,3 +24,9 @@ signoff queues the benches in the order of the rows that name them, the
 locked rows first, and every trim run before the flow, so the flow (about
 10 minutes beside the other benches) starts only when the last trim run does
 and closes the whole circuit's sign-off.
+
+One trim run alone at tt (`signoff sim signoff/toplark.toml trim --corner tt
+--samples 0`, load average under 1 at its start) took 108.5 and 108.8 s in
+two runs on commit 808b06e, the loop deck 82.8 and 78.6 s, against the
+budget of 2.5 minutes (the 2 min 54 s of commit febe6e2 was timed the same
+way).
