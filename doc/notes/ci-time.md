@@ -28,5 +28,7 @@ and closes the whole circuit's sign-off.
 One trim run alone at tt (`signoff sim signoff/toplark.toml trim --corner tt
 --samples 0`, load average under 1 at its start) took 108.5 and 108.8 s in
 two runs on commit 808b06e, the loop deck 82.8 and 78.6 s, against the
-budget of 2.5 minutes (the 2 min 54 s of commit febe6e2 was timed the same
-way).
+budget of 2.5 minutes. The 2 min 54 s of commit febe6e2 came from the same
+command started at a load average of 2.3 (`trim-event-clock.md`); the two
+timings are not from one machine state, so the change between them is not
+put down to the circuit.
