@@ -66,114 +66,131 @@ after the state.
 
 ## 2. Results
 
-The figures below are from `.ci/run` on a clean clone of commit 8c3e131, on
-8 cores with an empty HOME (`signoff run` on both configurations). It took
-25 minutes 31 seconds, under the 30 minutes that CI aims at; the history of
-CI's time is in `doc/notes/ci-time.md`. The rows are judged at the five locked
-corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at 1.89 V;
--40 C and 85 C, each paired with the MIM high or low corner) and, for the
-mismatch rows, 20 fixed-seed samples at tt. Every trim, stab, iip3 and model
-figure is taken with the drawn core extracted (capacitance only) and the
-other blocks as schematics with estimated wire loads; signoff's own table
-labels such a row "on the schematic", because not every block of the bench is
-drawn. The rf, timer and comparator figures are from block benches on the
-schematic blocks. The following table gives every row, the specification's
-first, then the design's own (the design-review findings,
-`doc/design_review.rst`) and the drawn core's.
+The figures below are from `.ci/run` on a clean clone of commit 440fdde, on
+8 cores with an empty HOME (`signoff run` on the five configurations, side
+by side). It took 14 minutes 23 seconds, under the 30 minutes that CI aims
+at; the history of CI's time is in `doc/notes/ci-time.md`. The rows are
+judged at the five locked corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold
+and ff_hot at 1.89 V; -40 C and 85 C, each paired with the MIM high or low
+corner) and, for the mismatch rows, 20 fixed-seed samples at tt. Every trim,
+stab, iip3, timer and comparator figure is taken with all four drawn blocks
+extracted (capacitance only), the lumped coils and the estimated routes
+between the blocks ("extracted blocks"); signoff's own table labels such a
+row "on the schematic", because the coils, the routes and the bench's kit
+buffers have no layout. The rf bench takes the amplifier and the bank from
+their schematics, so that it can read the junctions on OUT by device, with
+the extracted mirror. Each drawn block's own row is taken on that block
+alone ("extracted NAME alone"). The following table gives every row, the
+specification's first, then the design's own (the design-review findings,
+`doc/design_review.rst`), then the drawn blocks'.
 
 | row | limit | typical | worst | at | from | status |
 |---|---|---|---|---|---|---|
-| `f_peak` | 3.88 to 4.12 GHz | 4.005 | 3.981 | ss_hot | extracted core | met |
-| `gain_4g` | at least 8 dB | 23.52 | 21.73 | ss_hot | extracted core | met |
-| `bw_3db` | at least 700 MHz | 876.1 | 798.1 | ss_cold | extracted core | met |
-| `s11_4g` | at most -7 dB | -12.22 | -10.44 | ff_hot | extracted core | met |
-| `nf_4g` | at most 5.5 dB | 2.235 | 2.866 | ss_hot | extracted core | met |
-| `cal_code` | at most 1 LSB | 0 | 1 | ss_hot | extracted core | met |
-| `cal_code_mismatch` | at most 1 LSB |  | 0 | every sample | extracted core | met |
-| `idd_amp` | at most 8 mA | 5.609 | 5.609 | tt | extracted core | met |
-| `bank_step` | 0.6 to 1 % | 0.7827 | 0.6128 | ss_hot | extracted core | met |
-| `loop_tt` | 3.88 to 4.12 GHz | 4.005 | 4.005 | tt | extracted core | met |
-| `loop_done` | at least 1 | 1 | 1 | every corner | extracted core | met |
-| `stability` | at least 1 | 1.005 | 1.004 | ff_cold | extracted core | met |
-| `model_fc` | at most 1.5 % | 0.1796 | 0.2153 | ff_hot | model | met |
+| `f_peak` | 3.88 to 4.12 GHz | 4.005 | 3.98 | ss_hot | extracted blocks | met |
+| `gain_4g` | at least 8 dB | 23.51 | 21.71 | ss_hot | extracted blocks | met |
+| `bw_3db` | at least 700 MHz | 876.2 | 798 | ss_cold | extracted blocks | met |
+| `s11_4g` | at most -7 dB | -12.21 | -10.44 | ff_hot | extracted blocks | met |
+| `nf_4g` | at most 5.5 dB | 2.237 | 2.872 | ss_hot | extracted blocks | met |
+| `cal_code` | at most 1 LSB | 0 | 1 | ss_hot | extracted blocks | met |
+| `cal_code_mismatch` | at most 1 LSB |  | 0 | every sample | extracted blocks | met |
+| `idd_amp` | at most 8 mA | 5.589 | 5.589 | tt | extracted blocks | met |
+| `bank_step` | 0.6 to 1 % | 0.7828 | 0.6128 | ss_hot | extracted blocks | met |
+| `loop_tt` | 3.88 to 4.12 GHz | 4.005 | 4.005 | tt | extracted blocks | met |
+| `loop_done` | at least | 1 | 1 | every corner | extracted blocks | met |
+| `stability` | at least | 1.005 | 1.004 | ff_cold | extracted blocks | met |
+| `model_fc` | at most 1.5 % | 0.1789 | 0.2138 | ff_hot | model | met |
 | `logic_bench` | at most 0 | 0 | 0 | tt | logic bench | met |
 | `logic_reset` | at most 0 | 0 | 0 | tt | logic bench | met |
 | `flow_setup` | at least 0 ns | 1.264 | 1.264 | tt | flow | met |
-| `flow_hold` | at least 0 ns | 0.1048 | 0.1048 | tt | flow | met |
+| `flow_hold` | at least 0 ns | 0.2048 | 0.2048 | tt | flow | met |
 | `flow_violations` | at most 0 | 0 | 0 | tt | flow | met |
-| `nf_4g_stretch` | at most 4.5 dB | 2.235 | 2.866 | ss_hot | extracted core | stretch, met |
-| `iip3` | at least -12 dBm | -0.5086 | -2.798 | ss_hot | extracted core | stretch, met |
-| `m1_on` | at least 3000 uA | 5369 | 4984 | ss_cold | extracted core | met |
-| `iref_peak` | at most 1.6 V | 1.32 | 1.322 | ss_hot | extracted core | met |
-| `timer_tmim_reach` | at least 1.35 V | 1.438 | 1.415 | ss_cold | schematic | met |
-| `timer_tmos_reach` | at least 1.35 V | 1.437 | 1.435 | ss_cold | schematic | met |
-| `timer_ramp_reach` | at least 1.35 V | 1.438 | 1.436 | ss_cold | schematic | met |
-| `timer_vref_reach` | at least 1.35 V | 1.45 | 1.45 | ss_hot | schematic | met |
-| `timer_leak_mim` | at most 1 nA | 0.005131 | 0.01585 | ff_hot | schematic | met |
-| `timer_leak_mos` | at most 1 nA | 0.006118 | 0.01624 | ff_hot | schematic | met |
-| `cmp_offset_diff` | at most 0.5 mV | 0.021 | 0.035 | ss_cold | schematic | met |
-| `cmp_delay_diff` | at most 2 ns | 0.499 | 0.777 | ss_cold | schematic | met |
-| `cmp_current` | at most 20 uA | 10.53 | 13.86 | ff_hot | schematic | met |
-| `cmp_trip_margin` | at least 100 mV | 411.9 | 232.4 | ff_hot | schematic | met |
-| `cmp_delay` | at most 40 ns | 24.24 | 24.82 | ss_hot | schematic | met |
-| `timer_hold_tmim` | at most 10 mV | 0.0001063 | 0.0001676 | ss_hot | schematic | met |
-| `timer_hold_tmos` | at most 10 mV | 0.000897 | 0.001013 | ff_hot | schematic | met |
-| `timer_hold_dump` | at least 0.95 uA | 0.9959 | 0.9956 | ss_cold | schematic | met |
-| `timer_hold_vb` | at most 1 mV | 0 | 0 | every corner | schematic | met |
-| `idd_spread` | at most 0.025 |  | 0.03932 | tt, sigma/mean of 20 samples | extracted core | unmet, pending |
-| `junction_share` | at most 2.5 % | 2.846 | 3.815 | ss_hot | schematic | unmet, pending |
-| `untracked_lsb` | at most 0.3 LSB | 0.1229 | 0.5903 | ff_cold | extracted core | unmet, pending |
-| `step_min` | at least 0.6 % | 0.7448 | 0.6094 | ff_cold | extracted core | met |
-| `step_max` | at most 1 % | 0.8143 | 0.9814 | ff_hot | extracted core | met |
-| `code0_range` | at least 4.12 GHz |  | 4.169 | ff_hot | extracted core | met |
-| `code31_range` | at most 3.88 GHz |  | 3.78 | ff_cold | extracted core | met |
-| `mixer_pair_current` | 450 to 550 uA | 499.9 | 493.2 | ss_cold | schematic | met |
-| `mixer_tail_margin` | at least 50 mV | 157.2 | 88.04 | ss_hot | schematic | met |
-| `stab_band_c00` | at least 1 | 1.056 | 1.044 | ff_cold | extracted core | met |
-| `stab_band_c16` | at least 1 | 1.06 | 1.045 | ff_cold | extracted core | met |
-| `stab_band_c31` | at least 1 | 1.061 | 1.045 | ff_cold | extracted core | met |
-| `kick_decay` | at most 0.5 | 0.08499 | 0.1148 | ss_cold | extracted core | met |
-| `core_step` | 0.6 to 1 % | 0.783 | 0.6185 | ff_cold | extracted core | met |
-| `core_out_wiring` | at most 63 fF | 42.76 | 42.76 | every corner | extracted core | met |
+| `nf_4g_stretch` | at most 4.5 dB | 2.237 | 2.872 | ss_hot | extracted blocks | stretch, met |
+| `iip3` | at least -12 dBm | -0.5063 | -2.747 | ss_hot | extracted blocks | stretch, met |
+| `m1_on` | at least 3000 uA | 5351 | 4941 | ss_cold | extracted blocks | met |
+| `iref_peak` | at most 1.6 V | 1.334 | 1.336 | ff_cold | extracted blocks | met |
+| `timer_tmim_reach` | at least 1.35 V | 1.439 | 1.416 | ss_cold | extracted blocks | met |
+| `timer_tmos_reach` | at least 1.35 V | 1.437 | 1.436 | ss_cold | extracted blocks | met |
+| `timer_ramp_reach` | at least 1.35 V | 1.439 | 1.437 | ss_cold | extracted blocks | met |
+| `timer_vref_reach` | at least 1.35 V | 1.45 | 1.45 | ss_cold | extracted blocks | met |
+| `timer_leak_mim` | at most 1 nA | 0.006159 | 0.01586 | ff_hot | extracted blocks | met |
+| `timer_leak_mos` | at most 1 nA | 0.00612 | 0.01624 | ff_hot | extracted blocks | met |
+| `cmp_offset_diff` | at most 0.5 mV | 0.021 | 0.03 | ss_hot | extracted blocks | met |
+| `cmp_delay_diff` | at most 2 ns | 0.634 | 1 | ss_cold | extracted blocks | met |
+| `cmp_current` | at most 20 uA | 10.53 | 13.86 | ff_hot | extracted blocks | met |
+| `cmp_trip_margin` | at least 100 mV | 404.8 | 226.9 | ff_hot | extracted blocks | met |
+| `cmp_delay` | at most 40 ns | 34.83 | 34.91 | ss_hot | extracted blocks | met |
+| `timer_hold_tmim` | at most 10 mV | 0.001355 | 0.001687 | ss_hot | extracted blocks | met |
+| `timer_hold_tmos` | at most 10 mV | 0.00426 | 0.004283 | ss_hot | extracted blocks | met |
+| `timer_hold_dump` | at least 0.95 uA | 0.9959 | 0.9956 | ss_cold | extracted blocks | met |
+| `timer_hold_vb` | at most 1 mV | 0 | 0 | every corner | extracted blocks | met |
+| `idd_spread` | at most 0.025 |  | 0.04413 | tt, sigma/mean of 20 samples | extracted blocks | unmet, pending |
+| `junction_share` | at most 2.5 % | 2.846 | 3.815 | ss_hot | schematic lna and bank | unmet, pending |
+| `untracked_lsb` | at most 0.3 LSB | 0.1063 | 0.5965 | ff_cold | extracted blocks | unmet, pending |
+| `step_min` | at least 0.6 % | 0.7451 | 0.6096 | ff_cold | extracted blocks | met |
+| `step_max` | at most 1 % | 0.8144 | 0.9817 | ff_hot | extracted blocks | met |
+| `code0_range` | at least 4.12 GHz |  | 4.168 | ff_hot | extracted blocks | met |
+| `code31_range` | at most 3.88 GHz |  | 3.78 | ff_cold | extracted blocks | met |
+| `mixer_pair_current` | 450 to 550 uA | 499.9 | 493.2 | ss_cold | schematic lna and bank | met |
+| `mixer_tail_margin` | at least 50 mV | 157.2 | 88.04 | ss_hot | schematic lna and bank | met |
+| `stab_band_c00` | at least | 1.056 | 1.044 | ff_cold | extracted blocks | met |
+| `stab_band_c16` | at least | 1.06 | 1.045 | ff_cold | extracted blocks | met |
+| `stab_band_c31` | at least | 1.061 | 1.045 | ff_cold | extracted blocks | met |
+| `kick_decay` | at most 0.5 | 0.08514 | 0.1147 | ss_cold | extracted blocks | met |
+| `amplify_power` | at most 90 uW | 57.22 | 57.22 | tt | flow | met |
+| `core_step` | 0.6 to 1 % | 0.7829 | 0.6185 | ff_cold | extracted core alone | met |
+| `core_out_wiring` | at most 63 fF | 42.76 | 42.76 | every corner | extracted core alone | met |
+| `timer_block_leak` | at most 1 nA | 0.0055 | 0.0155 | ff_hot | extracted timer alone | met |
+| `cmp_layout_delay_diff` | at most 2 ns | 0.627 | 1.005 | ss_cold | extracted comparator alone | met |
+| `mirror_m1_current` | 3000 to 7750 uA | 5352 | 5088 | ss_cold | extracted biasmirror alone | met |
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS (zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match, core_step and
-core_out_wiring on the extracted core, the missing via caught by LVS).
-`signoff run signoff/toplark.toml` ends SIGNOFF OPEN: every row of the
-specification is met, and the three rows that miss are the design's own, on
-the pending list with their attempts (`signoff/pending`). Two aims of the
-design stand there too, under keys of their own: the step at the trimmed
-code centred in its window (`margins:step_centring`) and a trim run within
-2.5 minutes alone (`margins:trim_run_time`, 2 minutes 54 seconds at tt). All four planted
-faults are caught: the steering gate's pfet on the nfet's phase fails
-timer_leak_mim, bank bit 3 built with 4 slices fails model_fc (2.34 to 2.70%
-at the five corners), the missing via fails the core's LVS, and the MOS
-count's weight with its sign flipped fails logic_bench (119 failed checks).
+`signoff run` on each drawn block's configuration (`signoff/core.toml`,
+`timer.toml`, `comparator.toml`, `biasmirror.toml`) ends SIGNOFF PASS: zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match, the extraction, and the block's row; the core's missing-via fault is
+caught by LVS. `signoff run signoff/toplark.toml` ends SIGNOFF OPEN: every
+row of the specification is met, and the three rows that miss are the
+design's own, on the pending list with their attempts (`signoff/pending`).
+One aim of the design stands there too, under a key of its own: the step at
+the trimmed code centred in its window (`margins:step_centring`). All five
+planted faults are caught: the steering gate's pfet on the nfet's phase
+(drawn in the timer's layout and its schematic) fails timer_leak_mim, bank
+bit 3 built with 4 slices fails model_fc, the output registers on the gated
+clock fail logic_bench, the MOS count's weight with its sign flipped fails
+logic_bench, and the missing via fails the core's LVS.
+
+In amplify mode the logic draws 57.2 uW at its fast corner (ff, -40 C,
+1.95 V), against 916 uW while calibrating, both from the routed netlist's
+own gate-level activity (`flow/run.sh`); its counters, search and state
+stop on the clock gate, and 40.0 uW of the 57.2 is the clock power of the
+18 flops that stay on the free clock (`doc/notes/logic-clock-gate-power.md`).
+One trim run alone at tt takes 1 minute 49 seconds (`doc/notes/ci-time.md`).
 
 The code's margin (one less the distance of the logic's own code before
-rounding from the best-centring code) is at least 0.54 LSB at the five
-corners and 0.21 LSB over the 23 corners of `make crossings`, where every
-locked row also holds (`doc/notes/corner-crossings.md`, on commit c2ddff7).
-The step at the trimmed code there spans 0.605 to 0.971%, not centred in its
-window (pending, `margins:step_centring`). At typical the closed loop
-(`make trim`) picks code 11, which is also the best-centring code. The
-datasheet (`doc/datasheet.rst`) gives every row with its source, the code's
-margin at every corner and crossing, and the calibration's floor, from the
-same runs.
+rounding from the best-centring code) is at least 0.38 LSB at the five
+corners (ff_cold; 0.54 with only the core drawn, a count's quantisation:
+`doc/notes/drawn-blocks-code-margin.md`); over the crossings of
+`make crossings` it is in `doc/notes/corner-crossings.md`. At typical the
+closed loop (`make trim`) picks code 11, which is also the best-centring
+code. The datasheet (`doc/datasheet.rst`) gives every row with its source,
+the code's margin at every corner and crossing, and the calibration's floor,
+from the same runs.
 
 The constants of the logic come from the typical block runs of
-`scripts/block_runs.py` on the extracted core and are listed, with their
-sources, at the head of the generated `rtl/calib_constants_pkg.sv`; the
-model's typical parameters, from the same runs, are in the generated
+`scripts/block_runs.py` on the four extracted blocks and are listed, with
+their sources, at the head of the generated `rtl/calib_constants_pkg.sv`;
+the model's typical parameters, from the same runs, are in the generated
 `model/model_params_pkg.sv`. The real-number model (`model/`) takes the tank
 as C(k) = Cfix (1 + m) + Cmos (1 + s) + Cu + k Clsb (1 + mu m), with mu the
 share of the MIM spread that a bank step follows, f0 = 1 / (2 pi sqrt(Ld
 C(k))), and the gain G0 Hin(f) / (1 + jQ (f/f0 - f0/f)), where Hin is the
 input loop's pull and Q and G0 follow the tank's losses. The model bench
 fits it at each corner to codes 0 and 31 and the two ramp counts on the
-extracted core, and compares its gain peak with the transistors' at codes 8,
-16 and 24. The logic bench closes the logic around the model over 117 points
-of MIM and MOS-gate spread, with 36 fault and reset cases.
+extracted blocks, and compares its gain peak with the transistors' at codes
+8, 16 and 24. The logic bench closes the logic around the model over 117
+points of MIM and MOS-gate spread, with 36 fault and reset cases, and
+checks at every case that the clock gate closes in amplify mode, that
+AMP_EN and DONE rise one clock after it closes, and that no output moves
+while it is closed.
 
 The trim bench makes the logic's clock in the event domain (an XSPICE d_osc
 into the logic's d_cosim), because no analog block reads the clock; this is
