@@ -168,8 +168,13 @@ One trim run alone at tt takes 1 minute 49 seconds (`doc/notes/ci-time.md`).
 The code's margin (one less the distance of the logic's own code before
 rounding from the best-centring code) is at least 0.38 LSB at the five
 corners (ff_cold; 0.54 with only the core drawn, a count's quantisation:
-`doc/notes/drawn-blocks-code-margin.md`); over the crossings of
-`make crossings` it is in `doc/notes/corner-crossings.md`. At typical the
+`doc/notes/drawn-blocks-code-margin.md`) and 0.37 LSB over the 23 corners
+of `make crossings`, where every locked row also holds
+(`doc/notes/corner-crossings.md`, on commit cbb1e87). The comparator's delay
+comes nearest its limit there, 39.45 ns against 40 ns at the fast, hot,
+high-passive crossing. The step at the trimmed code spans 0.605 to 0.971%
+over the crossings, not centred in its window (pending,
+`margins:step_centring`). At typical the
 closed loop (`make trim`) picks code 11, which is also the best-centring
 code. The datasheet (`doc/datasheet.rst`) gives every row with its source,
 the code's margin at every corner and crossing, and the calibration's floor,
