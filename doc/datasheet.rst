@@ -310,7 +310,9 @@ and the MOS path corrects little of the code. Its worth over an oxide spread
 is taken from the real-number model, with the calibration logic closed
 around it over a grid of 49 MIM spreads (-12 to +12%) by 41 MOS-gate spreads
 (-10 to +10%), wider than the kit's corners (``make model-sweep`` on commit
-6be2725, ``doc/model_sweep.csv``). The MOS gate capacitance is 1.8% of the
+6be2725, ``doc/model_sweep.csv``; the same record, line for line, on commit
+04bbe12 with the logic on its clock gate and the constants refitted on the
+four drawn blocks). The MOS gate capacitance is 1.8% of the
 tank at the trimmed code (model bench at tt, section 5).
 
 The following table gives the model's best-centring code, as a real number,
