@@ -39,3 +39,10 @@ the extracted timer (`make package`; `scripts/block_runs.py` reads every
 cell with a layout as extracted). The layout itself cut the ramp path's
 wiring by a fifth (TMIM 11.7 to 9.2 fF) when the ring's pfets were lowered
 to just above its own tracks.
+
+Done in commits daf8fd9 and b0c424f: `circuit/wires.spice` now estimates
+only the routes between the blocks (IREF 8 fF, TMIM and TMOS 6 fF each,
+RAMP and VREF 3 fF), and the constants were refitted on the four extracted
+blocks (nmim0 447.045 against 447.051 with the schematic timer). In the
+clean-clone CI run on 440fdde the trimmed code equals the best at ff_cold
+again (21), with a margin of 0.38 LSB (`drawn-blocks-code-margin.md`).
