@@ -310,9 +310,8 @@ and the MOS path corrects little of the code. Its worth over an oxide spread
 is taken from the real-number model, with the calibration logic closed
 around it over a grid of 49 MIM spreads (-12 to +12%) by 41 MOS-gate spreads
 (-10 to +10%), wider than the kit's corners (``make model-sweep`` on commit
-6be2725, ``doc/model_sweep.csv``; the same record, line for line, on commit
-04bbe12 with the logic on its clock gate and the constants refitted on the
-four drawn blocks). The MOS gate capacitance is 1.8% of the
+04bbe12, with the logic on its clock gate and the model's parameters and
+the constants fitted on the four drawn blocks, ``doc/model_sweep.csv``). The MOS gate capacitance is 1.8% of the
 tank at the trimmed code (model bench at tt, section 5).
 
 The following table gives the model's best-centring code, as a real number,
@@ -327,23 +326,23 @@ at three MIM spreads and the two ends and the middle of the MOS-gate spread.
      - MOS-gate 0%
      - MOS-gate +10%
    * - -12%
-     - 19.55
-     - 19.42
-     - 19.29
+     - 18.61
+     - 18.48
+     - 18.35
    * - 0%
-     - 12.45
-     - 12.34
-     - 12.22
+     - 11.48
+     - 11.37
+     - 11.26
    * - +12%
-     - 7.11
-     - 7.01
-     - 6.91
+     - 6.12
+     - 6.03
+     - 5.93
 
 Over the whole oxide spread the best code moves by about 0.2 LSB, about
 0.16% of 4.0 GHz. That is the worth of the MOS path, against a code error
 budget of 1 LSB. With the MOS weight in place the logic's code is within
-1 LSB of the best-centring code at all 2009 points (0 LSB at 1729 points and
--1 LSB at 280, where the best code lies within 0.23 LSB of a half step and
+1 LSB of the best-centring code at all 2009 points (0 LSB at 1722 points and
+-1 LSB at 287, where the best code lies within 0.20 LSB of a half step and
 the logic's estimate rounds the other way), and the gain peak at the code picked stays within -0.34 to +0.54% of
 4.0 GHz.
 
@@ -351,7 +350,7 @@ the logic's estimate rounds the other way), and the gain peak at the code picked
    :width: 640
 
    Code error and centre error of the logic around the model over the MIM
-   and MOS-gate spreads (``make model-sweep`` on commit 6be2725).
+   and MOS-gate spreads (``make model-sweep`` on commit 04bbe12).
 
 8. Supply current
 =================
