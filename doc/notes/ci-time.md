@@ -19,6 +19,7 @@ of `.ci/run` on a clean clone on 8 cores, with the commit it ran on.
 | b0c424f | 13 min 34 s | the four analog blocks extracted, three more drawn-block configurations (each a few minutes beside the whole circuit's), the logic on its clock gate; the rows' phase 654 s (a trim run's loop 148 s beside seven others); the run failed on the steering fault, whose patch did not yet draw the slip in the timer's layout |
 | 440fdde | 14 min 23 s | the steering fault drawn in the timer's layout too; with shared/ beside the clone (the lock compared), empty HOME; the rows' phase 679 s; the figures equal to b0c424f's |
 | c74f054 | 16 min 23 s | documents, notes and the datasheet only since 440fdde; the same figures; the rows' phase 818 s |
+| ba5fd8f | 15 min 50 s | the model sweep's record and the datasheet's section 7 since c74f054; the same figures; the rows' phase 774 s |
 
 The 25 trim runs (five corners and 20 samples) dominate: 93% of each is the
 calibration transient (`trim-transient-profile.md`, `trim-event-clock.md`).
