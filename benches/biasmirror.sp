@@ -3,11 +3,13 @@
 * ==============================================================================
 .include benches/parts.spice
 .include circuit/biasmirror.spice
+.include circuit/lna.spice
+.include circuit/coils.spice
 
-* The mirror is the only project cell. Its load is the amplifier's bias path
-* drawn from the kit as in lna.spice: Rb into M1's gate, M1 (60 fingers of
-* 5 by 0.15 um, the replica's finger) under its cascode M2 (gate at VDD), the
-* coils' series losses at DC (Ld 5 ohm from VDD, Ls 0.85 ohm to VSS). M1's
+* The mirror is the only drawn cell. Its load is the amplifier itself, from
+* its schematic (circuit/lna.spice: Rb into M1's gate, M1 of 60 of the
+* replica's fingers under its cascode, Rdeq), with Ld and Ls from the coils'
+* model as in toplark.spice, and GX at VSS (Cdc blocks it at DC). M1's
 * current is what the mirror is for: the replica's current times M1's finger
 * ratio, with M1's own drain voltage under the cascode.
 
@@ -27,15 +29,13 @@ Xbufen en_in   0       0       vlog    vlog    amp_en  sky130_fd_sc_hd__buf_2
 * ---- block under test -------------------------------------------------------------
 Xbias  iin     vb      amp_en  vdd     0       biasmirror
 
-* ---- M1's bias path -----------------------------------------------------------
-Xrb    vb      g       0       sky130_fd_pr__res_high_po_0p35  l=20.5
-XM1    d1      g       s       0       sky130_fd_pr__nfet_01v8  l=0.15  w=300  nf=60
-+      ad=43.5   as=44.95  pd=317.4  ps=328.0
-XM2    out     vdd     d1      0       sky130_fd_pr__nfet_01v8  l=0.25  w=50   nf=10
-+      ad=7.25   as=8.7    pd=52.9   ps=63.48
-Rls    s       0       0.85
-Rld    vdd_o   out     5.03
-Vm1    vdd     vdd_o   dc 0
+* ---- the amplifier as load --------------------------------------------------------
+* Vm1 sits in M1's source lead, so it reads M1's current whatever share of it
+* Rdeq carries.
+Xlna   0       s_m     out     vb      vdd     0       lna
+Vm1    s_m     s       dc 0
+XLs    s       0       coils   l=0.34n
+XLd    vdd     out     coils   l=2n
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ op
 let id_m1_ua  = i(Vm1) * 1e6
 let mirror_ua = (-i(Vdd) - i(Vm1)) * 1e6
 let vb_v      = v(vb)
-let d1_v      = v(d1)
+let d1_v      = v(xlna.d1)
 echo "id_m1_ua = $&id_m1_ua"
 echo "mirror_ua = $&mirror_ua"
 echo "vb_v = $&vb_v"
