@@ -20,6 +20,7 @@ of `.ci/run` on a clean clone on 8 cores, with the commit it ran on.
 | 440fdde | 14 min 23 s | the steering fault drawn in the timer's layout too; with shared/ beside the clone (the lock compared), empty HOME; the rows' phase 679 s; the figures equal to b0c424f's |
 | c74f054 | 16 min 23 s | documents, notes and the datasheet only since 440fdde; the same figures; the rows' phase 818 s |
 | ba5fd8f | 15 min 50 s | the model sweep's record and the datasheet's section 7 since c74f054; the same figures; the rows' phase 774 s |
+| 9636840 | 10 min 1 s | the mirror's bench takes the amplifier and coils from their schematics (mirror_m1_current within 0.1% of before); the other figures the same; the rows' phase 480 s |
 
 The 25 trim runs (five corners and 20 samples) dominate: 93% of each is the
 calibration transient (`trim-transient-profile.md`, `trim-event-clock.md`).
