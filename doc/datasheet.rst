@@ -105,6 +105,18 @@ offset and delay cancel between the two crossings.
 
 The pins of the IP are given in the following table. VL, VH and IREF are
 driven through 1 kohm, 1 kohm and 200 Mohm with 0.1 pF in every testbench.
+The calibration takes IREF and VH - VL as exact, because each count is
+proportional to (VH - VL) / IREF. An error in that ratio moves k* (section 4)
+by about 0.52 LSB a percent at tt and 0.65 LSB at the MIM-low corners
+(ss_hot, ff_cold), down for a larger ratio, so the ratio, with IREF taken as
+the current that reaches the pin between 0.9 and 1.3 V (in the testbenches
+about 0.5% under 1 uA, the rest lost in the 200 Mohm), must stay within 1.2%
+of the testbench's from the reset's release to DONE for the code to stay
+within 1 LSB of the best-centring code at the locked corners (1.1% at the
+crossings of section 6), and a larger error can put the code 2 LSB off. These
+figures are the derivative of k* with the constants of
+``rtl/calib_constants_pkg.sv`` at the counts and codes of the tables in
+sections 4 and 6.
 
 .. list-table::
    :header-rows: 1
@@ -126,15 +138,15 @@ driven through 1 kohm, 1 kohm and 200 Mohm with 0.1 pF in every testbench.
      - in
      - reference current, onto the references while calibrating and into
        the bias mirror's input diode otherwise
-     - 1 uA
+     - 1 uA, see the tolerance above
    * - VL
      - in
      - lower comparator level
-     - 0.9 V
+     - 0.9 V, see the tolerance above
    * - VH
      - in
      - upper comparator level
-     - 1.3 V
+     - 1.3 V, see the tolerance above
    * - CLK
      - in
      - logic clock
@@ -146,7 +158,7 @@ driven through 1 kohm, 1 kohm and 200 Mohm with 0.1 pF in every testbench.
    * - CAL
      - in
      - sampled after the reset's release, high to calibrate and low to go
-       to amplify mode with code 16
+       to amplify mode with code 16, which is untrimmed (section 4)
      - VDDD levels
    * - CODE[4:0]
      - out
@@ -240,7 +252,11 @@ A count outside 256 to 640, or a ramp still unfinished 1536 clocks
 (30.72 us) after its reset's release, sets ERR. The logic then keeps code 16
 and goes to amplify mode, where ERR stays high until the next reset. The
 logic's Icarus testbench covers both cases, with CMP stuck high, stuck low,
-starting high, rising early and rising late.
+starting high, rising early and rising late. Code 16, which CAL low gives as
+well, is not trimmed and does not centre the gain peak on 4.0 GHz: at tt
+the peak lies at 3.86 GHz, 3.6% low (the trim bench's code sweep,
+``make trim`` on commit c3d1b63, the code-16 curve of section 10), and
+further below at the MIM-high corners.
 
 .. include:: datasheet_timing.rst
 

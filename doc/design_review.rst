@@ -325,7 +325,8 @@ samples with the core extracted) was reviewed by reading its files, by a
 clean-clone CI run, by the closed loop at crossings of the specification's
 ranges that the five corners do not pair, and by timing the calibration
 transient. The cases below are that review's. R4-9 belongs to the receiver
-modes, which are not built yet.
+modes, which are not built yet. R5-12 is from the review of the margins as
+built (commit 10df37e).
 
 .. list-table::
    :header-rows: 1
@@ -506,3 +507,10 @@ modes, which are not built yet.
        corners: code and ramp counts equal, the logic's counts within one,
        supply within 0.0002%, t_done 4 ns later (24 ns at ss_hot, a ramp
        end caught one edge later) (``trim-event-clock.md``).
+   * - R5-12
+     - IREF / (VH - VL) scales both counts: IREF at 1.01 uA put tt's
+       code 1 LSB high; the pins gave no tolerance.
+     - serious
+     - Datasheet section 3: sensitivity and tolerance. CODE_IN and a
+       bench figure not built.
+     - None: a derivative.
