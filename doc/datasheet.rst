@@ -116,7 +116,7 @@ within 1 LSB of the best-centring code at the locked corners (1.1% at the
 crossings of section 6), and a larger error can put the code 2 LSB off. These
 figures are the derivative of k* with the constants of
 ``rtl/calib_constants_pkg.sv`` at the counts and codes of the tables in
-sections 4 and 6.
+sections 4 and 6 (the run “|run|” and ``make crossings`` on commit cbb1e87).
 
 .. list-table::
    :header-rows: 1
