@@ -110,11 +110,12 @@ proportional to (VH - VL) / IREF. An error in that ratio moves k* (section 4)
 by about 0.52 LSB a percent at tt and 0.65 LSB at the MIM-low corners
 (ss_hot, ff_cold), down for a larger ratio, so the ratio, with IREF taken as
 the current that reaches the pin between 0.9 and 1.3 V (in the testbenches
-about 0.5% under 1 uA, the rest lost in the 200 Mohm), must stay within 1.2%
+about 0.5% under 1 uA, the rest lost in the 200 Mohm), must stay within 1.0%
 of the testbench's from the reset's release to DONE for the code to stay
-within 1 LSB of the best-centring code at the locked corners (1.1% at the
-crossings of section 6), and a larger error can put the code 2 LSB off. These
-figures are the derivative of k* with the constants of
+within 1 LSB of the best-centring code at the locked corners (0.9% at the
+crossings of section 6), figures that allow for the counts' whole steps (one
+MIM count moves k* by up to 0.17 LSB), and a larger error can put the code
+2 LSB off. These figures are the derivative of k* with the constants of
 ``rtl/calib_constants_pkg.sv`` at the counts and codes of the tables in
 sections 4 and 6 (the run “|run|” and ``make crossings`` on commit cbb1e87).
 
